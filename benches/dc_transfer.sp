@@ -1,0 +1,55 @@
+Yermod DC transfer at plus and minus half full scale, whole modulator
+
+.param vin_dc=0.45 vin_amp=0 ftone=1k
+.include whole_modulator.inc
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save dout xdut.out1p xdut.out1n xdut.out2p xdut.out2n
+let tstep = tper / 16
+let tstop = (0.5 + 32 + 256 + 0.75) * tper
+let settled = 32.5 * tper
+
+* PLUS HALF SCALE
+tran $&tstep $&tstop
+let v1 = v(xdut.out1p) - v(xdut.out1n)
+let v2 = v(xdut.out2p) - v(xdut.out2n)
+meas tran v1_settled find v1 at=$&settled
+meas tran v2_settled find v2 at=$&settled
+echo "v1_settled_plus_v = $&v1_settled"
+echo "v2_settled_plus_v = $&v2_settled"
+meas tran v1_high max v1
+meas tran v1_low min v1
+meas tran v2_high max v2
+meas tran v2_low min v2
+let v1_peak_plus = max(abs(v1_high), abs(v1_low))
+let v2_peak_plus = max(abs(v2_high), abs(v2_low))
+echo "v1_peak_plus_v = $&v1_peak_plus"
+echo "v2_peak_plus_v = $&v2_peak_plus"
+linearize dout
+wrdata dc_plus.dat dout
+
+* MINUS HALF SCALE
+alterparam vin_dc=-0.45
+reset
+tran $&tstep $&tstop
+let v1 = v(xdut.out1p) - v(xdut.out1n)
+let v2 = v(xdut.out2p) - v(xdut.out2n)
+meas tran v1_settled find v1 at=$&settled
+meas tran v2_settled find v2 at=$&settled
+echo "v1_settled_minus_v = $&v1_settled"
+echo "v2_settled_minus_v = $&v2_settled"
+meas tran v1_high max v1
+meas tran v1_low min v1
+meas tran v2_high max v2
+meas tran v2_low min v2
+let v1_peak_minus = max(abs(v1_high), abs(v1_low))
+let v2_peak_minus = max(abs(v2_high), abs(v2_low))
+echo "v1_peak_minus_v = $&v1_peak_minus"
+echo "v2_peak_minus_v = $&v2_peak_minus"
+linearize dout
+wrdata dc_minus.dat dout
+.endc
+.end

@@ -1,0 +1,33 @@
+* WHOLE MODULATOR RIG
+* Each deck sets vin_dc and vin_amp (V differential) and ftone before including this file. The clock
+* rises first at tper/2, and every transient starts with both integrators, both virtual grounds
+* and the comparator input at 0.9 V and with the flip-flop holding D = 1.
+.include ../circuits/yermod.spice
+.param tper={1/fclk}
+.csparam tper={1/fclk}
+.csparam ibias_a={ibias}
+
+* SUPPLIES
+VDD vdd 0 {vdd}
+VREFP vrefp 0 {vrefp}
+VREFN vrefn 0 {vrefn}
+VBIAS vdd_bias 0 {vdd}
+IBIAS vdd_bias ibias {ibias}
+
+* CLOCK
+VCLK clk_source 0 pulse(0 {vdd} {tper/2} 1n 1n {tper/2-1n} {tper})
+RCLK clk_source clk 50
+
+* INPUT
+VINP inp_source 0 sin({vcmi+vin_dc/2} {vin_amp/2} {ftone})
+VINN inn_source 0 sin({vcmi-vin_dc/2} {-vin_amp/2} {ftone})
+RINP inp_source vinp 100
+RINN inn_source vinn 100
+
+Xdut vdd 0 vinp vinn vrefp vrefn ibias clk dout yermod
+
+* STATED START
+.ic v(xdut.out1p)=0.9 v(xdut.out1n)=0.9 v(xdut.out2p)=0.9 v(xdut.out2n)=0.9
+.ic v(xdut.vgp)=0.9 v(xdut.vgn)=0.9
+.ic v(xdut.xquant.q)={vdd} v(xdut.xquant.qb)=0
+.ic v(xdut.xquant.xff.a_891_413#)={vdd} v(xdut.xquant.xff.a_1059_315#)=0

@@ -1,0 +1,72 @@
+* FOLDED-CASCODE OTA WITH CMFB
+* The CMFB sense inputs are ports of their own so that the loop bench can break the
+* common-mode loop there. The integrator below ties them to the outputs.
+.subckt second_integrator_ota VDD VSS VIP VIN VOP VON SENSEP SENSEN VCM IBOTA
+
+* BIAS
+XMB0 IBOTA IBOTA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 $ 0.5 uA units throughout, long for mirror accuracy
+XMBP VBP IBOTA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPB VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA unit of every PMOS source
+XMBPC VBPC IBOTA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPBC VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak diode, 0.3 V VDS on the top sources
+XMPBN VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNBC VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak diode, 0.2 V VDS on the sinks
+
+* INPUT PAIR
+XMT TAIL IBOTA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=14 $ 7 uA, about 0.2 V of VDS left at ss_cold
+XM1 FOLDN VIP TAIL VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ weak inversion for gm, short to keep vg capacitance low
+XM2 FOLDP VIN TAIL VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* TOP SOURCES
+XMPF1 FOLDN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 $ fixed 2 uA
+XMPF2 FOLDP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
+XMPM1 FOLDN VCMFB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6 $ 3 uA steered by the CMFB
+XMPM2 FOLDP VCMFB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6
+
+* CASCODES AND SINKS
+XMPK1 VON VBPC FOLDN VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.5 uA, covers the 0.6 uA integrating current
+XMPK2 VOP VBPC FOLDP VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNK1 VON VBNC SINKN VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNK2 VOP VBNC SINKP VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN1 SINKN IBOTA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3 $ 1.5 uA
+XMN2 SINKP IBOTA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3
+
+* COMPENSATION
+XCCP VOP VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 $ 1 pF sets the UGF and holds kickback
+XCCN VON VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
+
+* CMFB
+* Two degenerated pairs compare each output with VCM. The source resistors hold their
+* common-mode gain out to about 0.25 V of swing per side, where a plain pair would have
+* saturated within 0.1 V.
+XMTA TA IBOTA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA, about 0.2 V of VDS left at ss_cold
+XMTB TB IBOTA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRA1 SA1 TA VSS sky130_fd_pr__res_high_po w=0.35 l=200.1 $ 200 kOhm
+XRA2 SA2 TA VSS sky130_fd_pr__res_high_po w=0.35 l=200.1
+XRB1 SB1 TB VSS sky130_fd_pr__res_high_po w=0.35 l=200.1
+XRB2 SB2 TB VSS sky130_fd_pr__res_high_po w=0.35 l=200.1
+XMCA1 VCMFX SENSEP SA1 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCA2 VCMFB VCM SA2 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCB1 VCMFX SENSEN SB1 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCB2 VCMFB VCM SB2 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPD VCMFB VCMFB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA, mirrored 1:6 into each fold
+XMPX VCMFX VCMFX VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the drain voltage of the sense side
+.ends second_integrator_ota
+
+* PASSIVE NETWORK
+.subckt second_integrator_network VSS INP INN VGP VGN OUTP OUTN RESP RESN
+XR2P INP VGP VSS sky130_fd_pr__res_high_po w=0.35 l=602.1 $ R2 600 kOhm
+XR2N INN VGN VSS sky130_fd_pr__res_high_po w=0.35 l=602.1
+XRZP VGP ZP VSS sky130_fd_pr__res_high_po w=0.35 l=112.1 $ Rz 112.5 kOhm
+XRZN VGN ZN VSS sky130_fd_pr__res_high_po w=0.35 l=112.1
+XC2P ZP OUTN sky130_fd_pr__cap_mim_m3_1 w=50.8 l=50.9 $ C2 5.2 pF
+XC2N ZN OUTP sky130_fd_pr__cap_mim_m3_1 w=50.8 l=50.9
+XRGP OUTP RESP VSS sky130_fd_pr__res_high_po w=0.35 l=3617.5 $ Rg 3.6 MOhm
+XRGN OUTN RESN VSS sky130_fd_pr__res_high_po w=0.35 l=3617.5
+.ends second_integrator_network
+
+* SECOND INTEGRATOR
+.subckt second_integrator VDD VSS INP INN OUTP OUTN RESP RESN VCM IBOTA
+XOTA VDD VSS VGP VGN OUTP OUTN OUTP OUTN VCM IBOTA second_integrator_ota
+XNET VSS INP INN VGP VGN OUTP OUTN RESP RESN second_integrator_network
+.ends second_integrator

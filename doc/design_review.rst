@@ -1,0 +1,100 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed. The reviewers had only the specification
+and the plan, worked concrete cases by hand and with small ideal-loop scripts, and simulated no
+circuit. Each finding below was fixed in the plan, and each names the test or run that covers it
+in this project. A run that has not been made yet says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - PMOS input pairs at a 0.9 V common mode. pfet_01v8 (threshold near -1.06 V) cannot bias
+       at any corner, and pfet_01v8_lvt leaves its tail 0.12 V at best at ss, 0 C and 1.62 V.
+       This applies to the first opamp, the second OTA and both CMFB amplifiers.
+     - high
+     - NMOS input pairs everywhere at 0.9 V, each tail keeping 0.1 V at ss_cold, and the flicker
+       budget redone for an NMOS pair of 300 to 400 um2 per device.
+     - ``loop_int1`` and ``loop_int2`` print the smallest tail VDS (``tail_vds_v``) at every
+       corner, ss_cold included.
+   * - 2
+     - The stage-1 assistant carried only the DAC part. At half scale 0.14 uA of input current
+       reaches the first stage, giving 4 mV at the virtual ground and a 1.8% gain error.
+     - high
+     - Both the assistant transconductor and the assistant DAC have a stage-1 output scaled
+       Cc/C1.
+     - ``dc_transfer`` rows at every corner, and ``vg_swing``.
+   * - 3
+     - With no DC path the operating point leaves both integrators railed, and at RC +27% the
+       loop needs 28 to 36 clocks to recover, so a window from clock 32 reads 0.4844 instead of
+       0.5. A model started at rest disagrees by the same amount.
+     - high
+     - Every transient bench starts from .ic at 0.9 V with the flip-flop holding D = 1. The DC
+       bench prints v1 and v2 at clock 32, and the model starts from the transistor bench's
+       state.
+     - ``benches/whole_modulator.inc`` (stated start), ``dc_transfer`` (``v1_settled_*``,
+       ``v2_settled_*``). The model rows are not built yet and stand in the pending list.
+   * - 4
+     - The noise and loop-gain benches hold the DAC static, so 3 uA flows into each virtual
+       ground and the opamps rail, and .noise and phase margin are computed around saturated
+       amplifiers.
+     - high
+     - A DC input at the DAC level cancels the static current, a bench-only noiseless DC path
+       defines the operating point, and the bench fails unless v1, v2 and the virtual grounds
+       lie within 20 mV of 0.9 V.
+     - ``noise``, ``loop_int1`` and ``loop_int2``, which print no figure when the operating
+       point is off.
+   * - 5
+     - A resonator T-network from v2 loads the folded-cascode OTA down to about 20 dB of gain,
+       puts a leak pole in the band and adds 10.5 uV of unattenuated noise at the virtual
+       ground.
+     - high
+     - One res_high_po resistor Rg per side, t2 raised to 8 Ts so that Rg is 3.6 MOhm, Rg in the
+       noise budget, and 45 dB of loaded OTA gain.
+     - ``loop_int2`` prints the loaded DC gain, ``noise`` includes Rg.
+   * - 6
+     - A delay chain of eight kit cells adds 640 timepoints a clock, so the 4160-clock tone run
+       could take 42 to 69 minutes.
+     - high
+     - Measure a 64-clock run at tt and ss_cold first, use the fewest delay cells that cover the
+       comparator at ss_cold, and give the tone bench twice its measured time.
+     - The measured cost per clock and the CI wall time in ``doc/design_notes.rst``.
+   * - 7
+     - Rg of 7.3 MOhm put the NTF zero at 14.6 kHz, which gives 71.9 dB at tt and 63 to 64 dB at
+       the fast corner.
+     - medium
+     - Zero at 12.9 kHz nominal (10.2 kHz at the slow corner), loop table redone.
+     - ``model/loop.py`` and its committed result. The model SNDR rows are not built yet.
+   * - 8
+     - A 4096-clock tone record at tt spreads by 1.5 dB from start to start, so a 70 dB row would
+       fail about one landing in twelve.
+     - medium
+     - Tone on bin 3 (1.875 kHz), the transistor tone row held at 68 dB, and the 72 dB of the
+       specification judged on the model.
+     - ``tone_sndr``.
+   * - 9
+     - A 256-clock mean moves in 0.78% steps, so the 1.5% agreement limit allows one count, and a
+       model without the transistors' offset and gain error misses it in about 14% of landings.
+     - medium
+     - The model reads each corner's offset and DAC gain error from the block simulations and
+       starts from the transistor bench's state.
+     - Not built yet. The model agreement rows stand in the pending list.
+   * - 10
+     - At RC -25% v1 reaches 0.38 V and v2 0.33 V per side, beyond the swing budget.
+     - medium
+     - C1 raised to 13.5 pF and t2 to 8 Ts, giving 0.29 V and about 0.2 V.
+     - ``model/loop.py`` prints peak v1 at each RC factor, and the transient benches print peak
+       v1 and v2 at every corner. The crossing run at fast, hot and 1.62 V has not been made yet.
+   * - 11
+     - The assistant DAC cannot track VREF/R1 within 15% from an IBIAS mirror, because R1 moves
+       by -11% to +15% with corner and temperature.
+     - medium
+     - Keep the mirror, state the real band (about 20%), and hold the swing row with it.
+     - ``vg_swing`` at every corner with 5 mismatch samples at tt.

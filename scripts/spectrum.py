@@ -1,0 +1,68 @@
+"""Spectral figures of a modulator bitstream: SNDR and HD3 in the audio band."""
+
+import numpy as np
+
+DC_BINS = 2       # DC and its Hann leakage into bin 1
+SIGNAL_HALF = 1   # Hann main lobe is bin +-1
+
+
+class SpectrumError(ValueError):
+    pass
+
+
+def _checked_record(samples, length):
+    record = np.asarray(samples, dtype=float)
+    if record.ndim != 1:
+        raise SpectrumError(f"record must be one-dimensional, got shape {record.shape}")
+    if record.size != length:
+        raise SpectrumError(f"record has {record.size} samples, expected {length}")
+    if not np.all(np.isfinite(record)):
+        raise SpectrumError("record holds a value that is not finite")
+    return record
+
+
+def power_spectrum(samples, length):
+    """One-sided Hann-windowed power spectrum; the bins of a sine of amplitude A sum to A^2 / 2."""
+    record = _checked_record(samples, length)
+    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(length) / length)  # periodic Hann
+    spectrum = np.fft.rfft(record * window)
+    return np.abs(spectrum) ** 2 / (np.sum(window ** 2) * length / 2.0)
+
+
+def band_bins(length, rate, band_hz):
+    last = int(np.floor(band_hz * length / rate))
+    if last < DC_BINS + 2 * SIGNAL_HALF + 1:
+        raise SpectrumError("band holds too few bins")
+    return last
+
+
+def sndr_db(samples, length, rate, signal_bin, band_hz=20e3):
+    """SNDR of a coherent tone on `signal_bin`: noise and distortion summed over the in-band bins
+    other than the signal's and DC's."""
+    power = power_spectrum(samples, length)
+    last = band_bins(length, rate, band_hz)
+    if not DC_BINS + SIGNAL_HALF <= signal_bin <= last - SIGNAL_HALF:
+        raise SpectrumError(f"signal bin {signal_bin} is not inside the band")
+
+    signal_slice = slice(signal_bin - SIGNAL_HALF, signal_bin + SIGNAL_HALF + 1)
+    signal = np.sum(power[signal_slice])
+    noise_mask = np.zeros(power.size, dtype=bool)
+    noise_mask[DC_BINS:last + 1] = True
+    noise_mask[signal_slice] = False
+    noise = np.sum(power[noise_mask])
+    if signal <= 0 or noise <= 0:
+        raise SpectrumError("signal or in-band noise is zero")
+    return 10.0 * np.log10(signal / noise)
+
+
+def harmonic_dbc(samples, length, signal_bin, order=3):
+    """Level of the harmonic of `order` against the fundamental, in dBc."""
+    power = power_spectrum(samples, length)
+    harmonic_bin = order * signal_bin
+    if harmonic_bin + SIGNAL_HALF >= power.size:
+        raise SpectrumError(f"harmonic {order} of bin {signal_bin} is beyond Nyquist")
+    fundamental = np.sum(power[signal_bin - SIGNAL_HALF:signal_bin + SIGNAL_HALF + 1])
+    harmonic = np.sum(power[harmonic_bin - SIGNAL_HALF:harmonic_bin + SIGNAL_HALF + 1])
+    if fundamental <= 0:
+        raise SpectrumError("no signal in the signal bins")
+    return 10.0 * np.log10(harmonic / fundamental)
