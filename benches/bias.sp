@@ -12,14 +12,14 @@ XDUT vdd 0 ibias vrefp vrefn vcm ibop ibas ibdac ibota bias
 
 * RECEIVING DIODES
 * Each load returns through its own 0 V source, so its current is read directly.
-XLOP ibop ibop lop 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLAS ibas ibas las 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLOTA ibota ibota lota 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLDAC ibdac ibdac ldac 0 sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-VLOP lop 0 0
-VLAS las 0 0
-VLOTA lota 0 0
-VLDAC ldac 0 0
+XLOP ibop ibop return_op 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLAS ibas ibas return_as 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLOTA ibota ibota return_ota 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLDAC ibdac ibdac return_dac 0 sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+VLOP return_op 0 0
+VLAS return_as 0 0
+VLOTA return_ota 0 0
+VLDAC return_dac 0 0
 
 .control
 set num_threads=1
@@ -38,6 +38,8 @@ meas tran vcm_final find v(vcm) at=4u
 meas tran port_op find v(ibop) at=4u
 meas tran port_dac find v(ibdac) at=4u
 
+* OWN CURRENT
+* VREFP and VREFN count by magnitude, as in the supply row. The sourced currents are left out.
 let own = -supply_vdd - (load_op + load_as + load_ota + load_dac) + abs(supply_vrefp) + abs(supply_vrefn)
 let ibop_ua = load_op*1e6
 let ibas_ua = load_as*1e6

@@ -64,8 +64,8 @@ CLD d 0 10f
 CLDB db 0 10f
 
 * R1D LOADS INTO A 0.9 V VIRTUAL GROUND
-XR1DP dacp loadp 0 sky130_fd_pr__res_high_po w=0.35 l=160
-XR1DN dacn loadn 0 sky130_fd_pr__res_high_po w=0.35 l=160
+XR1DP dacp loadp 0 sky130_fd_pr__res_high_po w=0.35 l=149.5
+XR1DN dacn loadn 0 sky130_fd_pr__res_high_po w=0.35 l=149.5
 VLOADP loadp vcm_load 0
 VLOADN loadn vcm_load 0
 
@@ -73,6 +73,10 @@ VLOADN loadn vcm_load 0
 * Comparator in reset, SR latch and flip-flop holding D = 0.
 .ic v(xq.outa)={vdd} v(xq.outb)={vdd} v(xq.xa)={vdd} v(xq.xb)={vdd} v(xq.q)=0 v(xq.qb)={vdd}
 .ic v(xq.xff.a_466_413#)={vdd} v(xq.xff.a_634_159#)=0 v(xq.xff.a_891_413#)=0 v(xq.xff.a_1059_315#)={vdd}
+
+* At the default reltol of 1e-3 every 1 mV input was decided wrongly at tt and ss_cold, while
+* 1e-4 and 1e-5 agree. Keep reltol at 1e-4 or below.
+.options reltol=1e-4
 
 .control
 set num_threads=1
@@ -97,9 +101,11 @@ let period = second_edge - first_edge
 
 let errors = 0
 let decision = 0
+let decision_cases = 0
 let retime = period
 let dac_edge = 0
-let dac_ron = 0
+let ron_high = 0
+let ron_low = 0
 let kick_common = 0
 let kick_differential = 0
 
@@ -122,6 +128,7 @@ while k < clocks
   if (small[k] ne 0) and ((latch_before gt half) ne (latch_after gt half))
     meas tran latch_cross when v(xq.q)=$&half cross=1 td=$&edge
     let decision = max(decision, latch_cross - edge)
+    let decision_cases = decision_cases + 1
   end
 
   meas tran delayed when v(xq.clkd)=$&half rise=1 td=$&edge
@@ -138,16 +145,13 @@ while k < clocks
   meas tran dacn_level find v(dacn) at=$&settled
   meas tran dacp_current find i(VLOADP) at=$&settled
   meas tran dacn_current find i(VLOADN) at=$&settled
-  let dacp_ref = reference_high
-  if dacp_level lt midscale
-    let dacp_ref = reference_low
+  if dacp_level gt midscale
+    let ron_high = max(ron_high, (reference_high - dacp_level)/abs(dacp_current))
+    let ron_low = max(ron_low, (dacn_level - reference_low)/abs(dacn_current))
+  else
+    let ron_low = max(ron_low, (dacp_level - reference_low)/abs(dacp_current))
+    let ron_high = max(ron_high, (reference_high - dacn_level)/abs(dacn_current))
   end
-  let dacn_ref = reference_high
-  if dacn_level lt midscale
-    let dacn_ref = reference_low
-  end
-  let dac_ron = max(dac_ron, abs(dacp_level - dacp_ref)/abs(dacp_current))
-  let dac_ron = max(dac_ron, abs(dacn_level - dacn_ref)/abs(dacn_current))
 
   let kick_from = edge - 1n
   let kick_to = edge + 20n
@@ -169,18 +173,23 @@ let decision_ns = decision*1e9
 let retime_ns = retime*1e9
 let margin_ns = (retime - decision)*1e9
 let dac_edge_ns = dac_edge*1e9
-let dac_ron_ohm = dac_ron
+let dac_ron_ohm = max(ron_high, ron_low)
+let dac_ron_high_ohm = ron_high
+let dac_ron_low_ohm = ron_low
 let current_ua = -(quantizer_supply + driver_supply)*1e6
 let quantizer_ua = -quantizer_supply*1e6
 let dac_driver_ua = -driver_supply*1e6
 let kickback_common_fc = kick_common*1e15
 let kickback_differential_fc = kick_differential*1e15
 echo decision_ns = $&decision_ns
+echo decision_cases = $&decision_cases
 echo retime_ns = $&retime_ns
 echo margin_ns = $&margin_ns
 echo dac_edge_ns = $&dac_edge_ns
 echo errors = $&errors
 echo dac_ron_ohm = $&dac_ron_ohm
+echo dac_ron_high_ohm = $&dac_ron_high_ohm
+echo dac_ron_low_ohm = $&dac_ron_low_ohm
 echo current_ua = $&current_ua
 echo quantizer_ua = $&quantizer_ua
 echo dac_driver_ua = $&dac_driver_ua
