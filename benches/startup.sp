@@ -1,12 +1,13 @@
 Yermod start-up from a 10 us supply ramp, whole modulator
 
 * Supplies, references, bias and input common mode ramp together from zero, so this deck starts
-* from rest and not from the stated start of the other transient benches. The clock starts once
-* the ramp is complete.
+* from rest and not from the stated start of the other transient benches. The clock runs from the
+* start with its high level on the ramping supply, as an on-chip clock buffer would give it.
 .param tper={1/fclk}
 .csparam tper={1/fclk}
 .param ramp=10u
 .include ../circuits/yermod.spice
+.options reltol=1e-4
 
 * SUPPLIES
 VDD vdd 0 pwl(0 0 {ramp} {vdd})
@@ -16,7 +17,8 @@ VBIAS vdd_bias 0 pwl(0 0 {ramp} {vdd})
 IBIAS vdd_bias ibias pwl(0 0 {ramp} {ibias})
 
 * CLOCK
-VCLK clk_source 0 pulse(0 {vdd} {ramp+tper/2} 1n 1n {tper/2-1n} {tper})
+VCLK clk_unit 0 pulse(0 1 {tper/2} 1n 1n {tper/2-1n} {tper})
+BCLK clk_source 0 V=v(vdd)*v(clk_unit)
 RCLK clk_source clk 50
 
 * INPUT AT ZERO

@@ -3,6 +3,10 @@
 * rises first at tper/2, and every transient starts with both integrators, both virtual grounds
 * and the comparator input at 0.9 V and with the flip-flop holding D = 1.
 .include ../circuits/yermod.spice
+
+* With the default reltol of 1e-3 the StrongARM decides inputs of up to 5 mV wrongly, which
+* throws the loop into long limit cycles, so every whole-modulator transient runs at 1e-4.
+.options reltol=1e-4
 .param tper={1/fclk}
 .csparam tper={1/fclk}
 .csparam ibias_a={ibias}

@@ -101,14 +101,16 @@ XMXNP X2 DNN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.26 l=3 ad=0.655 as=0.655 pd
 XMXNN X2 DPN VSS VSS sky130_fd_pr__nfet_01v8 w=1.7 l=3 ad=0.493 as=0.493 pd=3.98 ps=3.98
 
 * DAC CURRENT SOURCES
-* 3 uA on IBDAC in ten units, 12 units (3.6 uA) for the outputs and 0.44 uA for the first stage
-XMD0 IBDAC IBDAC VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=10
-XMD1 DREF IBDAC VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=3
-XMD2 DREF DREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3
-XMD3 DPO DREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=12
-XMD4 DNO IBDAC VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=12
-XMD5 DPX DREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.9 l=3 ad=0.841 as=0.841 pd=6.38 ps=6.38
-XMD6 DNX IBDAC VSS VSS sky130_fd_pr__nfet_01v8 w=2.05 l=3 ad=0.595 as=0.595 pd=4.68 ps=4.68
+* Each source is one wide device rather than m copies, because copies share one mismatch draw.
+* The output sources carry 1.0 times VREF/R1 instead of 1 + (Cc + CL)/C1 = 1.17. The swing in the
+* whole modulator is lowest there, and an AC check of the opamp with ideal injected currents agrees.
+XMD0 IBDAC IBDAC VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=6 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; 3 uA, 90 um2 for matching
+XMD1 DREF IBDAC VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=6 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 1 uA into the PMOS reference
+XMD2 DREF DREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=13.3 l=6 ad=3.86 as=3.86 pd=27.18 ps=27.18 ; LVT PMOS matches worst, so 80 um2
+XMD3 DPO DREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=6 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 2.95 uA, L 6 so that the current holds as DPO follows the output
+XMD4 DNO IBDAC VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=6 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; 3.0 uA, same bin as XMD0
+XMD5 DPX DREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5.9 l=6 ad=1.71 as=1.71 pd=12.38 ps=12.38 ; 0.44 uA, Cc/C1 of the DAC current
+XMD6 DNX IBDAC VSS VSS sky130_fd_pr__nfet_01v8 w=2.75 l=6 ad=0.8 as=0.8 pd=6.08 ps=6.08 ; 0.44 uA, narrow-width bin, trimmed for zero offset at tt
 
 * DAC STEERING
 * D = 1 pushes into OUTN and X1 and pulls from OUTP and X2

@@ -21,6 +21,14 @@ class BenchError(RuntimeError):
     pass
 
 
+class PartialFigures(BenchError):
+    """Some figures were read and others could not be; the run still fails."""
+
+    def __init__(self, figures, message):
+        super().__init__(message)
+        self.figures = figures
+
+
 def corner_value(name):
     key = f"SIGNOFF_{name.upper()}"
     text = os.environ.get(key)
@@ -70,8 +78,16 @@ def vg_swing(folder):
 
 def startup(folder):
     columns = waveform.read_wrdata(folder / "startup.dat", ["cm1", "cm2"])
-    return {"int1_settle_us": waveform.settling_time(columns["time"], columns["cm1"]) * 1e6,
-            "int2_settle_us": waveform.settling_time(columns["time"], columns["cm2"]) * 1e6}
+    figures = {}
+    failures = []
+    for name, column in (("int1_settle_us", "cm1"), ("int2_settle_us", "cm2")):
+        try:
+            figures[name] = waveform.settling_time(columns["time"], columns[column]) * 1e6
+        except waveform.WaveformError as error:
+            failures.append(f"{column}: {error}")
+    if failures:
+        raise PartialFigures(figures, "; ".join(failures))
+    return figures
 
 
 BENCHES = {"tone": tone, "dc_transfer": dc_transfer, "vg_swing": vg_swing, "startup": startup}
@@ -89,6 +105,11 @@ def main(argv=None):
         return 2
     try:
         figures = BENCHES[args.bench](Path(folder))
+    except PartialFigures as error:
+        for name, value in error.figures.items():
+            print(f"{name} = {value:.6g}")
+        print(f"error: {args.bench}: {error}", file=sys.stderr)
+        return 1
     except (BenchError, waveform.WaveformError, spectrum.SpectrumError) as error:
         print(f"error: {args.bench}: {error}", file=sys.stderr)
         return 1

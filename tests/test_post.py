@@ -94,3 +94,15 @@ def test_garbled_corner_fails(tmp_path, monkeypatch, capsys):
 def test_no_folder_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert post.main(["tone"]) == 2
+
+
+def test_startup_unsettled_side_fails_but_prints_the_other(tmp_path, corner, capsys):
+    time = np.linspace(0, 60e-6, 60001)
+    cm1 = 0.9 * (1 - np.exp(-time / 2e-6))
+    cm2 = 0.9 + 0.05 * np.sin(2 * np.pi * time / 3e-6)
+    write_table(tmp_path / "startup.dat", ["time", "cm1", "cm2"], [time, cm1, cm2])
+    assert post.main(["startup", "--folder", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert "int1_settle_us = 9.21" in captured.out
+    assert "int2_settle_us" not in captured.out
+    assert "cm2: not settled" in captured.err
