@@ -73,11 +73,40 @@ Mirror ratios off by model bins
    sizes fall in different model bins and L=2 sits on a bin edge. Every mirror now uses units of
    one size with ``m`` and a length away from bin edges.
 
+Virtual-ground swing from an oversized assistant DAC
+   The vg_swing row read 18.4 mV at tt, 22.5 mV at ss_cold and 16.5 to 34.7 mV over five mismatch
+   samples at tt (limit 25 mV). The swing was a bump peaking 20 to 40 ns after each DAC edge, but
+   not from timing: D, DB and DACP crossed within 0.3 ns, and the steered source nodes moved only
+   about 45 mV per edge. The assistant DAC's output sources were sized to 1.2 VREF/R1, after
+   1 + (Cc + CL)/C1 = 1.17. A sweep of the output source at tt gave 18.4 mV at 1.2, 11.8 mV at 1.1
+   and 5.8 mV at 1.0, with the sign of the error flipping below 1.0, and an AC check with ideal
+   injected currents also put the optimum near 1.0. The sources were also m copies of one unit,
+   which share one mismatch draw. The output sources are now 1.0 VREF/R1, and every DAC mirror
+   source is one wide device at L = 6. The row reads 3.2 mV at tt, 8.9 mV at ss_cold, 9.2 mV at
+   ff_hot and 3.7 to 6.5 mV over five samples at tt (``make bench BENCH=vg_swing``). Most of what
+   is left at ss_cold and ff_hot is the assistant DAC current, which follows IBIAS and not R1.
+
+   A 1.5 pF capacitor between VGP and VGN was tried first. It cut the swing by about 30% but
+   loaded the opamp output through C1, and the phase margin fell to 56.2 degrees at tt and
+   49.7 degrees at ff_hot, so it was dropped.
+
+Stage-1 DAC source in a narrow-width bin
+   At w = 2.2 the stage-1 NMOS source of the assistant DAC fell in a narrow-width model bin and
+   gave 0.37 uA instead of 0.44 uA, which left 0.08 uA at the first-stage output and a nominal
+   input offset of 2.8 mV. At w = 2.75 the nominal offset is 0.21 mV.
+
 Common-mode loop margin
    The CMFB loop started at 33 degrees, and longer loads pushed it to 21 to 30 degrees, because
    of the pole at the CMFB diode node and the loop's high gain. The compensation's nulling
    resistor, a degenerated CMFB pair and shorter loads brought it to at least 52 degrees at every
    corner.
+
+Input offset
+   The 3-sigma input offset over 30 mismatch samples at tt read 8.0 mV at first (stretch row,
+   limit 6 mV). Single-instance loads, a wider input pair and wider R1 and R1d segments brought it
+   to 8.0 mV from 10.7 mV, and single matched devices in the assistant DAC to 6.13 mV. Larger
+   first-stage loads would buy about 0.2 mV of sigma but cost 11 degrees of CMFB margin, so the
+   stretch row stays unmet.
 
 Second integrator
 -----------------
@@ -92,6 +121,26 @@ DC gain at ff_hot
    The loaded gain was 45.4 dB at ff_hot, because it is about gm times Rg and a wider pair gained
    only 0.3 dB. The CMFB went from four split tails (2 uA) to two degenerated tails (1 uA) and the
    saving went into a 7 uA input tail, which gives 46.6 dB.
+
+Crossings
+---------
+
+The shortest benches were run once at fast and hot with a 1.62 V supply
+(``signoff sim signoff/yermod.toml BENCH --corner ff_hot --at vdd=1.62``). Every row held: first
+opamp phase margins 59.1 and 51.8 degrees, second OTA 74.5 and 68.5 degrees, noise 25.1 uVrms,
+virtual-ground swing 10.8 mV, DC transfer 0.78% and 0% of full scale, start-up 10.8 us and 13.9 us,
+and the quantizer made no wrong decision with 0.49 ns of retiming margin. Passives against
+transistors has not been run.
+
+Simulation cost
+---------------
+
+One clock of the whole modulator costs 0.425 s of CPU at tt and 0.463 s at ss_cold, measured on a
+64-clock run of the supply bench with ``reltol=1e-4`` (``ngspice -b`` on the deck that
+``signoff sim`` writes, less the 1.4 s and 1.6 s of a zero-length run). At the default reltol it
+was 0.152 s at tt. The tone bench (4160 clocks) took 34 minutes inside a whole ``signoff run``, so
+its ``minutes`` is 70, and the whole sign-off took 35.5 minutes of wall time on 8 cores, above the
+30 minutes aimed at. The quantizer and bias benches carry no row, so the sign-off does not run them.
 
 Testbenches
 -----------

@@ -31,7 +31,7 @@ class LoopValues:
     c2: float = 5.2e-12
     rz: float = 112.5e3
     rg: float = 3.6e6
-    delay: float = 6e-9     # clock edge to DAC edge, from the quantizer bench at tt
+    delay: float = 1.4e-9   # clock edge to DAC edge, quantizer bench at tt
     rc_factor: float = 1.0  # res_high_po times cap_mim_m3_1 against nominal
 
     def matrices(self):
@@ -106,7 +106,7 @@ def tone_sqnr(values, length=32768, level_dbfs=-6.0, tone_bin=13, settle=256):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--length", type=int, default=32768)
-    parser.add_argument("--delay-ns", type=float, default=6.0)
+    parser.add_argument("--delay-ns", type=float, default=1.4)
     parser.add_argument("--tones", type=int, default=10, help="tones from bin 9 up, averaged")
     args = parser.parse_args(argv)
 
