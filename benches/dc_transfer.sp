@@ -20,10 +20,10 @@ meas tran v1_settled find v1 at=$&settled
 meas tran v2_settled find v2 at=$&settled
 echo "v1_settled_plus_v = $&v1_settled"
 echo "v2_settled_plus_v = $&v2_settled"
-meas tran v1_high max v1
-meas tran v1_low min v1
-meas tran v2_high max v2
-meas tran v2_low min v2
+meas tran v1_high max v1 from=$&settled
+meas tran v1_low min v1 from=$&settled
+meas tran v2_high max v2 from=$&settled
+meas tran v2_low min v2 from=$&settled
 let v1_peak_plus = max(abs(v1_high), abs(v1_low))
 let v2_peak_plus = max(abs(v2_high), abs(v2_low))
 echo "v1_peak_plus_v = $&v1_peak_plus"
@@ -41,10 +41,10 @@ meas tran v1_settled find v1 at=$&settled
 meas tran v2_settled find v2 at=$&settled
 echo "v1_settled_minus_v = $&v1_settled"
 echo "v2_settled_minus_v = $&v2_settled"
-meas tran v1_high max v1
-meas tran v1_low min v1
-meas tran v2_high max v2
-meas tran v2_low min v2
+meas tran v1_high max v1 from=$&settled
+meas tran v1_low min v1 from=$&settled
+meas tran v2_high max v2 from=$&settled
+meas tran v2_low min v2 from=$&settled
 let v1_peak_minus = max(abs(v1_high), abs(v1_low))
 let v2_peak_minus = max(abs(v2_high), abs(v2_low))
 echo "v1_peak_minus_v = $&v1_peak_minus"

@@ -13,13 +13,14 @@ let tstep = tper / 16
 let tstop = (0.5 + 64 + 4096 + 0.75) * tper
 tran $&tstep $&tstop
 
-* PEAK INTEGRATOR OUTPUTS
+* PEAK INTEGRATOR OUTPUTS AFTER SETTLING
+let settled = 64.5 * tper
 let v1 = v(xdut.out1p) - v(xdut.out1n)
 let v2 = v(xdut.out2p) - v(xdut.out2n)
-meas tran v1_high max v1
-meas tran v1_low min v1
-meas tran v2_high max v2
-meas tran v2_low min v2
+meas tran v1_high max v1 from=$&settled
+meas tran v1_low min v1 from=$&settled
+meas tran v2_high max v2 from=$&settled
+meas tran v2_low min v2 from=$&settled
 let v1_peak = max(abs(v1_high), abs(v1_low))
 let v2_peak = max(abs(v2_high), abs(v2_low))
 echo "v1_peak_v = $&v1_peak"

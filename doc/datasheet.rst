@@ -86,7 +86,13 @@ Performance
      - supply
    * - SNDR, -6 dBFS at 1.875 kHz, 4096 clocks, Hann (dB)
      - at least 68
-     - 70.4
+     - 72.2
+     -
+     -
+     - tone
+   * - HD3 in the same record, transistors (dBc)
+     -
+     - -80.4
      -
      -
      - tone

@@ -30,7 +30,7 @@ figure is extracted.
 | row | limit | tt | ss_cold | ff_hot | bench | source |
 |---|---|---|---|---|---|---|
 | supply current (uA) | at most 89 | 68.7 | | | supply | schematic |
-| tone SNDR, -6 dBFS, 4096 clocks (dB) | at least 68 | see below | | | tone | schematic |
+| tone SNDR, -6 dBFS, 4096 clocks (dB) | at least 68 | 72.2 | | | tone | schematic |
 | DC transfer error at +half scale (% FS) | at most 2 | 0 | 0.78 | 0.78 | dc_transfer | schematic |
 | DC transfer error at -half scale (% FS) | at most 2 | 0 | 0 | 0.78 | dc_transfer | schematic |
 | virtual-ground swing (mV), 5 mismatch samples at tt | at most 25 | 3.7 to 6.5 | 8.9 | 9.2 | vg_swing | schematic until drawn |
