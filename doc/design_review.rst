@@ -37,10 +37,11 @@ in this project. A run that has not been made yet says so.
        0.5. A model started at rest disagrees by the same amount.
      - high
      - Every transient bench starts from .ic at 0.9 V with the flip-flop holding D = 1. The DC
-       bench prints v1 and v2 at clock 32, and the model starts from the transistor bench's
-       state.
-     - ``benches/whole_modulator.inc`` (stated start), ``dc_transfer`` (``v1_settled_*``,
-       ``v2_settled_*``). The model rows are not built yet and stand in the pending list.
+       bench fails if v1 or v2 is out of its normal range at clock 32, and the model starts from
+       the transistor bench's state.
+     - ``benches/whole_modulator.inc`` (stated start), and ``dc_transfer``, which writes no
+       bitstream (so its row fails) when v1 or v2 is outside 0.3 V or 0.2 V per side at clock 32.
+       The model rows are not built yet and stand in the pending list.
    * - 4
      - The noise and loop-gain benches hold the DAC static, so 3 uA flows into each virtual
        ground and the opamps rail, and .noise and phase margin are computed around saturated
@@ -65,7 +66,9 @@ in this project. A run that has not been made yet says so.
      - high
      - Measure a 64-clock run at tt and ss_cold first, use the fewest delay cells that cover the
        comparator at ss_cold, and give the tone bench twice its measured time.
-     - The measured cost per clock and the CI wall time in ``doc/design_notes.rst``.
+     - The measured cost per clock (0.425 s at tt, 0.463 s at ss_cold) and the sign-off wall
+       time in ``doc/design_notes.rst``. The tone bench needs ``reltol=1e-4`` and takes about
+       34 minutes, so the sign-off misses the 30-minute aim.
    * - 7
      - Rg of 7.3 MOhm put the NTF zero at 14.6 kHz, which gives 71.9 dB at tt and 63 to 64 dB at
        the fast corner.
@@ -90,8 +93,9 @@ in this project. A run that has not been made yet says so.
      - At RC -25% v1 reaches 0.38 V and v2 0.33 V per side, beyond the swing budget.
      - medium
      - C1 raised to 13.5 pF and t2 to 8 Ts, giving 0.29 V and about 0.2 V.
-     - ``model/loop.py`` prints peak v1 at each RC factor, and the transient benches print peak
-       v1 and v2 at every corner. The crossing run at fast, hot and 1.62 V has not been made yet.
+     - ``model/loop.py`` prints peak v1 at each RC factor (0.29 V per side at RC -25%), and the
+       transient benches print peak v1 and v2 at every corner. The crossing run at fast, hot and
+       1.62 V read 0.58 V differential for v1 and 0.23 V for v2 in ``vg_swing``.
    * - 11
      - The assistant DAC cannot track VREF/R1 within 15% from an IBIAS mirror, because R1 moves
        by -11% to +15% with corner and temperature.
