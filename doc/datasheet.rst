@@ -7,9 +7,11 @@ assistant current DAC (VREF/R1) deliver the integrating capacitor's current into
 first stage and output, so the opamp corrects only the residual. The output is a 2.56 MHz bitstream
 for a sinc3 decimator.
 
-Every figure here comes from a transistor-level schematic in ngspice, run as
-``signoff sim signoff/yermod.toml BENCH --corner CORNER`` from the repository root. No block is drawn
-yet, so no figure is extracted, and the model figures do not exist yet.
+Every figure here comes from a transistor-level schematic in ngspice. The rows of the specification
+are those of the whole sign-off, ``signoff run signoff/yermod.toml``. The other figures, and the
+virtual-ground swing at ss_cold and ff_hot, come from
+``signoff sim signoff/yermod.toml BENCH --corner CORNER`` on the bench named in the last column. No
+block is drawn yet, so no figure is extracted, and the model figures do not exist yet.
 
 Pins
 ----
@@ -81,7 +83,7 @@ Performance
    * - supply current, VDD plus VREFP, VREFN and IBIAS (uA)
      - at most 89
      - 68.7
-     - 66.6
+     -
      -
      - supply
    * - SNDR, -6 dBFS at 1.875 kHz, 4096 clocks, Hann (dB)
@@ -100,7 +102,7 @@ Performance
      - at most 2
      - 0 and 0
      - 0.78 and 0
-     - 0.78 and 0.78
+     - 0.78 and 0
      - dc_transfer
    * - virtual-ground swing, peak differential (mV)
      - at most 25
@@ -134,15 +136,15 @@ Performance
      - loop_int2
    * - start-up, CM of first and second integrator within 1% (us)
      - at most 20
-     - 10.6 and 13.5
+     - 10.5 and 13.6
      - 11.3 and 12.8
-     - 10.7 and 13.9
+     - 10.7 and 14.3
      - startup
    * - input-referred noise, 20 Hz to 20 kHz, .noise estimate (uVrms)
      - at most 40
-     - 25.3
-     - 25.0
-     - 26.0
+     - 24.5
+     - 24.2
+     - 25.2
      - noise
    * - input offset, 3 sigma of 30 samples (mV), stretch
      - at most 6

@@ -138,9 +138,10 @@ Simulation cost
 One clock of the whole modulator costs 0.425 s of CPU at tt and 0.463 s at ss_cold, measured on a
 64-clock run of the supply bench with ``reltol=1e-4`` (``ngspice -b`` on the deck that
 ``signoff sim`` writes, less the 1.4 s and 1.6 s of a zero-length run). At the default reltol it
-was 0.152 s at tt. The tone bench (4160 clocks) took 34 minutes inside a whole ``signoff run``, so
-its ``minutes`` is 70, and the whole sign-off took 35.5 minutes of wall time on 8 cores, above the
-30 minutes aimed at. The quantizer and bias benches carry no row, so the sign-off does not run them.
+was 0.152 s at tt. The tone bench (4160 clocks) took 30.5 minutes alone at tt and about 32 minutes
+inside a whole ``signoff run``, so its ``minutes`` is 70. The whole of ``.ci/run`` on a fresh clone took
+33.1 minutes of wall time on 8 cores before the vg_swing corner check was added, which misses the
+30 minutes aimed at because of the tone bench alone. The quantizer and bias benches carry no row, so the sign-off does not run them.
 
 Testbenches
 -----------

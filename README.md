@@ -21,26 +21,27 @@ of the second integrator back to the first virtual ground puts the NTF zero at 1
 
 ## Results
 
-Every figure below is from a transistor-level schematic simulation in ngspice through
-`signoff sim signoff/yermod.toml BENCH --corner CORNER` (the bench name is the part before the dot),
-except where the source column says model. Noise is an estimate from .noise, because ngspice has
-no periodic noise analysis and its devices are silent in transient. No block is drawn yet, so no
-figure is extracted.
+Every figure below comes from a transistor-level schematic simulation in ngspice. The figures are
+those of the whole sign-off, `signoff run signoff/yermod.toml` (as CI runs it), except the
+virtual-ground swing at ss_cold and ff_hot, which comes from
+`signoff sim signoff/yermod.toml vg_swing --corner ss_cold,ff_hot --samples 0`. Noise is an estimate
+from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
+No block is drawn yet, so no figure is extracted.
 
 | row | limit | tt | ss_cold | ff_hot | bench | source |
 |---|---|---|---|---|---|---|
 | supply current (uA) | at most 89 | 68.7 | | | supply | schematic |
 | tone SNDR, -6 dBFS, 4096 clocks (dB) | at least 68 | 72.2 | | | tone | schematic |
 | DC transfer error at +half scale (% FS) | at most 2 | 0 | 0.78 | 0.78 | dc_transfer | schematic |
-| DC transfer error at -half scale (% FS) | at most 2 | 0 | 0 | 0.78 | dc_transfer | schematic |
-| virtual-ground swing (mV), 5 mismatch samples at tt | at most 25 | 3.7 to 6.5 | 8.9 | 9.2 | vg_swing | schematic until drawn |
+| DC transfer error at -half scale (% FS) | at most 2 | 0 | 0 | 0 | dc_transfer | schematic |
+| virtual-ground swing (mV), 5 mismatch samples at tt, nominal elsewhere | at most 25 | 3.7 to 6.5 | 8.9 | 9.2 | vg_swing | schematic until drawn |
 | first opamp phase margin (deg) | at least 55 | 67.7 | 75.7 | 58.9 | loop_int1 | schematic |
 | first opamp CMFB phase margin (deg) | at least 45 | 59.1 | 65.3 | 51.8 | loop_int1 | schematic |
 | second OTA phase margin (deg) | at least 45 | 73.0 | 72.2 | 74.5 | loop_int2 | schematic |
 | second OTA CMFB phase margin (deg) | at least 45 | 71.4 | 74.7 | 68.1 | loop_int2 | schematic |
-| start-up, first integrator CM (us) | at most 20 | 10.6 | 11.3 | 10.7 | startup | schematic |
-| start-up, second integrator CM (us) | at most 20 | 13.5 | 12.8 | 13.9 | startup | schematic |
-| input-referred noise, 20 Hz to 20 kHz (uVrms) | at most 40 | 25.3 | 25.0 | 26.0 | noise | schematic, .noise estimate |
+| start-up, first integrator CM (us) | at most 20 | 10.5 | 11.3 | 10.7 | startup | schematic |
+| start-up, second integrator CM (us) | at most 20 | 13.6 | 12.8 | 14.3 | startup | schematic |
+| input-referred noise, 20 Hz to 20 kHz (uVrms) | at most 40 | 24.5 | 24.2 | 25.2 | noise | schematic, .noise estimate |
 | input offset, 3 sigma of 30 samples (mV), stretch | at most 6 | 6.13 | | | offset | schematic |
 | model SNDR, model agreement, model HD3 | | not built | | | model | model |
 | decimator bench and flow | | not built | | | sinc3, flow | logic |
