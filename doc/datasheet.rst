@@ -104,11 +104,11 @@ Performance
      - 0.78 and 0
      - 0.78 and 0
      - dc_transfer
-   * - virtual-ground swing, peak differential (mV)
+   * - virtual-ground swing, peak differential, over 5 mismatch samples (mV)
      - at most 25
-     - 3.2 (3.7 to 6.5 over 5 samples)
-     - 8.9
-     - 9.2
+     - 3.7 to 6.5
+     - 6.8 to 12.3
+     - 8.2 to 11.8
      - vg_swing
    * - first opamp phase margin, differential and CMFB (deg)
      - at least 55 and 45

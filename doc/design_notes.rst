@@ -82,8 +82,10 @@ Virtual-ground swing from an oversized assistant DAC
    and 5.8 mV at 1.0, with the sign of the error flipping below 1.0, and an AC check with ideal
    injected currents also put the optimum near 1.0. The sources were also m copies of one unit,
    which share one mismatch draw. The output sources are now 1.0 VREF/R1, and every DAC mirror
-   source is one wide device at L = 6. The row reads 3.2 mV at tt, 8.9 mV at ss_cold, 9.2 mV at
-   ff_hot and 3.7 to 6.5 mV over five samples at tt (``make bench BENCH=vg_swing``). Most of what
+   source is one wide device at L = 6. The row reads 3.2 mV at tt, 8.9 mV at ss_cold and 9.2 mV at
+   ff_hot nominally, and over five mismatch samples 3.7 to 6.5 mV at tt, 6.8 to 12.3 mV at ss_cold
+   and 8.2 to 11.8 mV at ff_hot (``signoff sim signoff/yermod.toml vg_swing --corner CORNER
+   --samples 5``). Most of what
    is left at ss_cold and ff_hot is the assistant DAC current, which follows IBIAS and not R1.
 
    A 1.5 pF capacitor between VGP and VGN was tried first. It cut the swing by about 30% but
@@ -140,11 +142,16 @@ One clock of the whole modulator costs 0.425 s of CPU at tt and 0.463 s at ss_co
 ``signoff sim`` writes, less the 1.4 s and 1.6 s of a zero-length run). At the default reltol it
 was 0.152 s at tt. The tone bench (4160 clocks) took 30.5 minutes alone at tt and about 32 minutes
 inside a whole ``signoff run``, so its ``minutes`` is 70. The whole of ``.ci/run`` on a fresh clone took
-33.1 minutes of wall time on 8 cores before the vg_swing corner check was added, which misses the
-30 minutes aimed at because of the tone bench alone. The quantizer and bias benches carry no row, so the sign-off does not run them.
+33.1 minutes of wall time on 8 cores before the vg_swing corner check was added, and that check
+adds 2.7 minutes, so CI misses the 30 minutes aimed at because of the tone bench alone. The quantizer and bias benches carry no row, so the sign-off does not run them.
 
 Testbenches
 -----------
+
+Stand-in check that read nothing
+   The first stand-in for vg_swing at ss_cold and ff_hot ran ``signoff sim`` with ``--samples 0``,
+   which leaves a row with samples out, so no verdict was printed and CI failed on a missing line.
+   It now runs the row's five samples at both corners.
 
 Figure names
    Lines printed as ``loop_int1.phase_margin_deg = ...`` were ignored, because signoff adds the

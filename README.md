@@ -24,7 +24,7 @@ of the second integrator back to the first virtual ground puts the NTF zero at 1
 Every figure below comes from a transistor-level schematic simulation in ngspice. The figures are
 those of the whole sign-off, `signoff run signoff/yermod.toml` (as CI runs it), except the
 virtual-ground swing at ss_cold and ff_hot, which comes from
-`signoff sim signoff/yermod.toml vg_swing --corner ss_cold,ff_hot --samples 0`. Noise is an estimate
+`signoff sim signoff/yermod.toml vg_swing --corner ss_cold,ff_hot --samples 5` (CI runs it too). Noise is an estimate
 from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
 No block is drawn yet, so no figure is extracted.
 
@@ -34,7 +34,7 @@ No block is drawn yet, so no figure is extracted.
 | tone SNDR, -6 dBFS, 4096 clocks (dB) | at least 68 | 72.2 | | | tone | schematic |
 | DC transfer error at +half scale (% FS) | at most 2 | 0 | 0.78 | 0.78 | dc_transfer | schematic |
 | DC transfer error at -half scale (% FS) | at most 2 | 0 | 0 | 0 | dc_transfer | schematic |
-| virtual-ground swing (mV), 5 mismatch samples at tt, nominal elsewhere | at most 25 | 3.7 to 6.5 | 8.9 | 9.2 | vg_swing | schematic until drawn |
+| virtual-ground swing (mV), 5 mismatch samples at each corner | at most 25 | 3.7 to 6.5 | 6.8 to 12.3 | 8.2 to 11.8 | vg_swing | schematic until drawn |
 | first opamp phase margin (deg) | at least 55 | 67.7 | 75.7 | 58.9 | loop_int1 | schematic |
 | first opamp CMFB phase margin (deg) | at least 45 | 59.1 | 65.3 | 51.8 | loop_int1 | schematic |
 | second OTA phase margin (deg) | at least 45 | 73.0 | 72.2 | 74.5 | loop_int2 | schematic |
