@@ -142,8 +142,9 @@ One clock of the whole modulator costs 0.425 s of CPU at tt and 0.463 s at ss_co
 ``signoff sim`` writes, less the 1.4 s and 1.6 s of a zero-length run). At the default reltol it
 was 0.152 s at tt. The tone bench (4160 clocks) took 30.5 minutes alone at tt and about 32 minutes
 inside a whole ``signoff run``, so its ``minutes`` is 70. The whole of ``.ci/run`` on a fresh clone took
-33.1 minutes of wall time on 8 cores before the vg_swing corner check was added, and that check
-adds 2.7 minutes, so CI misses the 30 minutes aimed at because of the tone bench alone. The quantizer and bias benches carry no row, so the sign-off does not run them.
+33.1 minutes of wall time on 8 cores before the vg_swing corner check was added, which adds
+2.7 minutes. The last full run took 41.3 minutes, with 36.9 minutes in the sign-off's spec check,
+so CI misses the 30 minutes aimed at because of the tone bench. The quantizer and bias benches carry no row, so the sign-off does not run them.
 
 Testbenches
 -----------
