@@ -1,6 +1,6 @@
 first integrator opamp loop gain, differential and common mode, double injection
 
-.include ../circuits/first_integrator.spice
+.include ../circuits/first_integrator_core.spice
 .include ../circuits/bias.spice
 
 * SUPPLIES AND BIAS
@@ -25,7 +25,7 @@ Vd d 0 {vdd}
 Vdb db 0 0
 
 * DEVICE UNDER TEST
-Xdut vdd 0 vinp vinn dacp dacn outp outn vgp vgn d db vcm ibop ibas ibdac ap an cs cg
+Xdut vdd 0 vinp vinn dacp dacn outp outn vgp vgn d db vcm ibop ibas ibdac 0 vdd ap an cs cg
 + first_integrator_core
 
 * SECOND INTEGRATOR LOAD

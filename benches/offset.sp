@@ -22,7 +22,7 @@ Rdn vrefp dacn 300
 Vd d 0 {vdd}
 Vdb db 0 0
 
-Xdut vdd 0 vinp vinn dacp dacn outp outn vgp vgn d db vcm ibop ibas ibdac first_integrator
+Xdut vdd 0 vinp vinn dacp dacn outp outn vgp vgn d db vcm ibop ibas ibdac 0 vdd first_integrator
 
 * SECOND INTEGRATOR LOAD
 XR2P outp vg2p 0 sky130_fd_pr__res_high_po w=0.35 l=602.1

@@ -5,7 +5,7 @@ Xbias VDD VSS IBIAS VREFP VREFN vcm ibop ibas ibdac ibota bias
 
 * LOOP FILTER
 * The resonator resistors cross over: Rg from OUTP of the second integrator lands on VGN.
-Xint1 VDD VSS VINP VINN dacp dacn out1p out1n vgp vgn DOUT db vcm ibop ibas ibdac first_integrator
+Xint1 VDD VSS VINP VINN dacp dacn out1p out1n vgp vgn DOUT db vcm ibop ibas ibdac VSS VDD first_integrator
 Xint2 VDD VSS out1p out1n out2p out2n vgn vgp vcm ibota second_integrator
 
 * QUANTIZER AND FEEDBACK
