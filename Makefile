@@ -1,8 +1,9 @@
 PYTHON ?= python3
 CONFIG := signoff/yermod.toml
 CORNER ?= tt
+CROSSINGS := loop_int1 loop_int2 noise assist_sweep quantizer bias vg_swing dc_transfer overload
 
-.PHONY: setup test loop tone bench signoff clean
+.PHONY: setup test layout layout-plot loop overload tone bench signoff crossings clean
 
 setup:
 	apt-get update -qq
@@ -12,20 +13,38 @@ setup:
 test:
 	$(PYTHON) -m pytest -q tests
 
+# first integrator drawing, and its picture for the datasheet
+layout:
+	$(PYTHON) layout/first_integrator.py
+
+layout-plot: layout
+	$(PYTHON) layout/plot.py
+
 # ideal-loop SQNR table; the result is committed beside the script
 loop:
 	$(PYTHON) -m model.loop > model/loop_result.md
 
+# clipped loop with windup, with and without the overload detector
+overload:
+	$(PYTHON) -m model.loop --overload > model/overload_result.md
+
 # whole modulator at one corner, with its spectrum
-tone:
+tone: layout
 	signoff sim $(CONFIG) tone --corner $(CORNER)
 	$(PYTHON) -m scripts.plot_spectrum build/signoff/yermod.sim.tone/spec/tone/$(CORNER) doc/tone_spectrum_$(CORNER).png
 
-bench:
+bench: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
+	signoff run signoff/first_integrator.toml
+
+# each block's shortest bench at the crossings that the ranges allow, outside CI; slow and cold
+# is the ss_cold corner itself
+crossings: layout
+	signoff sim $(CONFIG) $(CROSSINGS) --corner ff_hot --at vdd=1.62 --samples 0 -j 4 --out build/crossings/fast_hot_low
+	signoff sim signoff/crossings/yermod.toml $(CROSSINGS) --corner ff_rc_high,ss_rc_low --samples 0 -j 4 --out build/crossings/passives
 
 clean:
 	rm -rf build

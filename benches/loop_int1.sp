@@ -28,6 +28,14 @@ Vdb db 0 0
 Xdut vdd 0 vinp vinn dacp dacn outp outn vgp vgn d db vcm ibop ibas ibdac 0 vdd ap an cs cg
 + first_integrator_core
 
+* WIRING
+* Ground capacitance of the drawn block's outputs and virtual grounds (extracted layout), which
+* the core schematic does not hold
+Cwop outp 0 190f
+Cwon outn 0 190f
+Cwgp vgp 0 110f
+Cwgn vgn 0 110f
+
 * SECOND INTEGRATOR LOAD
 * R2 into its virtual ground, and Rg from its output into each virtual ground
 XR2P outp vg2p 0 sky130_fd_pr__res_high_po w=0.35 l=602.1

@@ -31,13 +31,13 @@ Vresn resn 0 {vcmi}
 * The OTA and its network are the cell's own subcircuits, wired apart so that the
 * differential loop opens at the input gates and the CMFB loop at its sense gates.
 Xota vdd 0 bp bn outp outn sp sn vcm ibota second_integrator_ota
-Xnet 0 inp inn ap an outp outn resp resn second_integrator_network
+Xnet vdd 0 inp inn ap an outp outn resp resn 0 vdd second_integrator_network
 
 * QUANTIZER
 * The clock is held low, so the StrongARM sits in reset as it does for half of each period.
 Vclk clk_source 0 0
 Rclk clk_source clk 50
-Xquant vddq 0 outp outn clk d db quantizer
+Xquant vddq 0 outp outn clk d db da dab quantizer
 Cw_outp outp 0 8f
 Cw_outn outn 0 8f
 

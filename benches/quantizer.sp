@@ -55,7 +55,7 @@ RINP inp_source inp 100
 RINN inn_source inn 100
 
 * DEVICES UNDER TEST
-XQ vddq 0 inp inn clk d db quantizer
+XQ vddq 0 inp inn clk d db da dab quantizer
 XDAC vddd 0 vrefp vrefn d db dacp dacn feedback_dac
 
 * OTHER LOADS ON D AND DB

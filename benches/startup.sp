@@ -1,11 +1,14 @@
 Yermod start-up from a 10 us supply ramp, whole modulator
 
-* Supplies, references, bias and input common mode ramp together from zero, so this deck starts
-* from rest and not from the stated start of the other transient benches. The clock runs from the
-* start with its high level on the ramping supply, as an on-chip clock buffer would give it.
+* Supplies, references, bias and input common mode ramp together from zero, and every capacitor
+* starts discharged (uic), so this deck does not use the stated start of the other transient
+* benches. It runs twice: with the clock running from the start, its high level on the ramping
+* supply as an on-chip clock buffer would give it, and with the clock held low until the ramp ends.
 .param tper={1/fclk}
 .csparam tper={1/fclk}
 .param ramp=10u
+.csparam ramp={ramp}
+.param clock_start=0
 .include ../circuits/yermod.spice
 .options reltol=1e-4
 
@@ -17,7 +20,7 @@ VBIAS vdd_bias 0 pwl(0 0 {ramp} {vdd})
 IBIAS vdd_bias ibias pwl(0 0 {ramp} {ibias})
 
 * CLOCK
-VCLK clk_unit 0 pulse(0 1 {tper/2} 1n 1n {tper/2-1n} {tper})
+VCLK clk_unit 0 pulse(0 1 {clock_start + tper/2} 1n 1n {tper/2-1n} {tper})
 BCLK clk_source 0 V=v(vdd)*v(clk_unit)
 RCLK clk_source clk 50
 
@@ -35,10 +38,19 @@ set wr_singlescale
 set wr_vecnames
 save xdut.out1p xdut.out1n xdut.out2p xdut.out2n
 let tstep = tper / 16
-tran $&tstep 60u uic
 
+* CLOCK RUNNING THROUGH THE RAMP
+tran $&tstep 60u uic
 let cm1 = (v(xdut.out1p) + v(xdut.out1n)) / 2
 let cm2 = (v(xdut.out2p) + v(xdut.out2n)) / 2
-wrdata startup.dat cm1 cm2
+wrdata startup_running.dat cm1 cm2
+
+* CLOCK FROM THE END OF THE RAMP
+alterparam clock_start=$&ramp
+reset
+tran $&tstep 60u uic
+let cm1 = (v(xdut.out1p) + v(xdut.out1n)) / 2
+let cm2 = (v(xdut.out2p) + v(xdut.out2n)) / 2
+wrdata startup_late.dat cm1 cm2
 .endc
 .end

@@ -1,7 +1,9 @@
 * WHOLE MODULATOR RIG
 * Each deck sets vin_dc and vin_amp (V differential) and ftone before including this file. The clock
 * rises first at tper/2, and every transient starts with both integrators, both virtual grounds
-* and the comparator input at 0.9 V and with the flip-flop holding D = 1.
+* and the comparator input at 0.9 V, with the flip-flop holding D = 1 and the overload latches
+* clear. A deck that overloads the
+* input sets vin_over (V differential, added to vin_dc) and over_clocks after the include.
 .include ../circuits/yermod.spice
 
 * With the default reltol of 1e-3 the StrongARM decides inputs of up to 5 mV wrongly, which
@@ -23,8 +25,11 @@ VCLK clk_source 0 pulse(0 {vdd} {tper/2} 1n 1n {tper/2-1n} {tper})
 RCLK clk_source clk 50
 
 * INPUT
-VINP inp_source 0 sin({vcmi+vin_dc/2} {vin_amp/2} {ftone})
-VINN inn_source 0 sin({vcmi-vin_dc/2} {-vin_amp/2} {ftone})
+.param vin_over=0 over_clocks=0
+VINP inp_tone 0 sin({vcmi+vin_dc/2} {vin_amp/2} {ftone})
+VINN inn_tone 0 sin({vcmi-vin_dc/2} {-vin_amp/2} {ftone})
+VOVERP inp_source inp_tone pwl(0 {vin_over/2} {(0.5+over_clocks)*tper} {vin_over/2} {(0.5+over_clocks)*tper+1n} 0)
+VOVERN inn_source inn_tone pwl(0 {-vin_over/2} {(0.5+over_clocks)*tper} {-vin_over/2} {(0.5+over_clocks)*tper+1n} 0)
 RINP inp_source vinp 100
 RINN inn_source vinn 100
 
@@ -35,3 +40,4 @@ Xdut vdd 0 vinp vinn vrefp vrefn ibias clk dout yermod
 .ic v(xdut.vgp)=0.9 v(xdut.vgn)=0.9
 .ic v(xdut.xquant.q)={vdd} v(xdut.xquant.qb)=0
 .ic v(xdut.xquant.xff.a_891_413#)={vdd} v(xdut.xquant.xff.a_1059_315#)=0
+.ic v(xdut.xover.highp)=0 v(xdut.xover.lowp)={vdd} v(xdut.xover.highn)=0 v(xdut.xover.lown)={vdd}

@@ -1,4 +1,21 @@
-.subckt quantizer VDD VSS INP INN CLK D DB
+* ASSISTANT DAC DRIVE
+* The R1d current reaches the virtual ground about RC/6 after the DAC edge, because the body
+* capacitance of the resistor is spread along it, while the assistant DAC's current arrives at
+* once. An RC of the same res_high_po and MIM delays the assistant's edge to match, so the two
+* track over corners. The slow RC edge is squared by the first inverter.
+.subckt assistant_drive VDD VSS D DB DA DAB
+XRDA D da_rc VSS sky130_fd_pr__res_high_po w=0.35 l=30 ; 30 kOhm with 0.1 pF, 2.5 ns at tt, the R1d current's half-way point
+XCDA da_rc VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XINVDA da_rc VSS VSS VDD VDD da_b sky130_fd_sc_hd__inv_1
+XDRVDA da_b VSS VSS VDD VDD DA sky130_fd_sc_hd__inv_2
+XRDAB DB dab_rc VSS sky130_fd_pr__res_high_po w=0.35 l=30
+XCDAB dab_rc VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XINVDAB dab_rc VSS VSS VDD VDD dab_b sky130_fd_sc_hd__inv_1
+XDRVDAB dab_b VSS VSS VDD VDD DAB sky130_fd_sc_hd__inv_2
+.ends assistant_drive
+
+
+.subckt quantizer VDD VSS INP INN CLK D DB DA DAB
 
 * STRONGARM
 * W = 2 is the smallest input pair that leaves 0.25 ns of retiming margin at ff_hot behind two
@@ -40,5 +57,6 @@ XFF clkd q VSS VSS VDD VDD dq dqb sky130_fd_sc_hd__dfxbp_1
 * DECISION BUFFERS
 XBUFD dq VSS VSS VDD VDD D sky130_fd_sc_hd__buf_2
 XBUFDB dqb VSS VSS VDD VDD DB sky130_fd_sc_hd__buf_2
+XASSIST VDD VSS dq dqb DA DAB assistant_drive
 
 .ends quantizer

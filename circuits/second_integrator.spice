@@ -54,7 +54,7 @@ XMPX VCMFX VCMFX VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58
 .ends second_integrator_ota
 
 * PASSIVE NETWORK
-.subckt second_integrator_network VSS INP INN VGP VGN OUTP OUTN RESP RESN
+.subckt second_integrator_network VDD VSS INP INN VGP VGN OUTP OUTN RESP RESN RST RSTB
 XR2P INP VGP VSS sky130_fd_pr__res_high_po w=0.35 l=602.1 $ R2 600 kOhm
 XR2N INN VGN VSS sky130_fd_pr__res_high_po w=0.35 l=602.1
 XRZP VGP ZP VSS sky130_fd_pr__res_high_po w=0.35 l=112.1 $ Rz 112.5 kOhm
@@ -63,10 +63,17 @@ XC2P ZP OUTN sky130_fd_pr__cap_mim_m3_1 w=50.8 l=50.9 $ C2 5.2 pF
 XC2N ZN OUTP sky130_fd_pr__cap_mim_m3_1 w=50.8 l=50.9
 XRGP OUTP RESP VSS sky130_fd_pr__res_high_po w=0.35 l=3617.5 $ Rg 3.6 MOhm
 XRGN OUTN RESN VSS sky130_fd_pr__res_high_po w=0.35 l=3617.5
+
+* OVERLOAD RESET
+* Transmission gates across C2 alone, so that Rz still closes the loop while they are on
+XSWPN ZP RST OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ C2 discharged in about 0.05 us
+XSWPP ZP RSTB OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSWNN ZN RST OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSWNP ZN RSTB OUTP VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends second_integrator_network
 
 * SECOND INTEGRATOR
-.subckt second_integrator VDD VSS INP INN OUTP OUTN RESP RESN VCM IBOTA
+.subckt second_integrator VDD VSS INP INN OUTP OUTN RESP RESN VCM IBOTA RST RSTB
 XOTA VDD VSS VGP VGN OUTP OUTN OUTP OUTN VCM IBOTA second_integrator_ota
-XNET VSS INP INN VGP VGN OUTP OUTN RESP RESN second_integrator_network
+XNET VDD VSS INP INN VGP VGN OUTP OUTN RESP RESN RST RSTB second_integrator_network
 .ends second_integrator

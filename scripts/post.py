@@ -5,7 +5,9 @@ import os
 import sys
 from pathlib import Path
 
-from scripts import spectrum, waveform
+import numpy as np
+
+from scripts import assistant, spectrum, waveform
 
 TONE_SETTLE = 64
 TONE_CLOCKS = 4096
@@ -14,7 +16,14 @@ DC_SETTLE = 32
 DC_CLOCKS = 256
 SWING_SETTLE = 32
 SWING_CLOCKS = 128
+V1_RANGE = 0.6  # V differential, as the DC transfer bench holds v1
+OVERLOAD_CLOCKS = 100
+OVERLOAD_WAIT = 64
+OVERLOAD_WINDOW = 256
 FIRST_EDGE = 0.5  # periods; every deck's clock source rises first at Ts / 2
+STARTUP_TIMINGS = ("running", "late")  # clock through the supply ramp, clock from its end
+STARTUP_FINAL_SPAN = 5e-6  # s
+OUTPUT_CM = 0.9  # V
 
 
 class BenchError(RuntimeError):
@@ -67,30 +76,72 @@ def dc_transfer(folder):
     return figures
 
 
-def vg_swing(folder):
+def swing_window():
     period = 1.0 / corner_value("fclk")
-    columns = waveform.read_wrdata(folder / "vg.dat", ["vgp", "vgn"])
     start = (FIRST_EDGE + SWING_SETTLE) * period
-    stop = start + SWING_CLOCKS * period
-    peak = waveform.peak_differential(columns["time"], columns["vgp"], columns["vgn"], start, stop)
+    return start, start + SWING_CLOCKS * period
+
+
+def vg_swing(folder):
+    columns = waveform.read_wrdata(folder / "vg.dat", ["vgp", "vgn"])
+    peak = waveform.peak_differential(columns["time"], columns["vgp"], columns["vgn"], *swing_window())
     return {"peak_mv": peak * 1e3}
 
 
+def int1_alone(folder):
+    columns = waveform.read_wrdata(folder / "int1.dat", ["vgp", "vgn", "outp", "outn"])
+    window = swing_window()
+    vg = waveform.peak_differential(columns["time"], columns["vgp"], columns["vgn"], *window)
+    v1 = waveform.peak_differential(columns["time"], columns["outp"], columns["outn"], *window)
+    figures = {"vg_peak_mv": vg * 1e3, "v1_peak_v": v1}
+    if v1 > V1_RANGE:
+        raise PartialFigures(figures, f"v1 reaches {v1:.3f} V, beyond its +-{V1_RANGE} V differential range")
+    return figures
+
+
+def overload(folder):
+    bits = decisions(folder / "overload.dat", OVERLOAD_CLOCKS + OVERLOAD_WAIT, OVERLOAD_WINDOW)
+    return {"error_pct": waveform.transfer_error_pct(bits, 0.5), "mean": float(bits.mean())}
+
+
 def startup(folder):
-    columns = waveform.read_wrdata(folder / "startup.dat", ["cm1", "cm2"])
-    figures = {}
+    """Worse of the two clock timings for each integrator's output common mode."""
+    settle = {}
+    error = {}
     failures = []
-    for name, column in (("int1_settle_us", "cm1"), ("int2_settle_us", "cm2")):
-        try:
-            figures[name] = waveform.settling_time(columns["time"], columns[column]) * 1e6
-        except waveform.WaveformError as error:
-            failures.append(f"{column}: {error}")
+    for timing in STARTUP_TIMINGS:
+        columns = waveform.read_wrdata(folder / f"startup_{timing}.dat", ["cm1", "cm2"])
+        time = columns["time"]
+        for stage, column in (("int1", "cm1"), ("int2", "cm2")):
+            values = columns[column]
+            # The largest distance over the final span, not its mean, so that a loop locked in a
+            # limit cycle about 0.9 V still reads as far off.
+            final = values[time >= time[-1] - STARTUP_FINAL_SPAN]
+            error.setdefault(stage, []).append(float(np.max(np.abs(final - OUTPUT_CM))) * 1e3)
+            try:
+                seconds = waveform.settling_time(time, values, final_span=STARTUP_FINAL_SPAN)
+                settle.setdefault(stage, []).append(seconds * 1e6)
+            except waveform.WaveformError as problem:
+                failures.append(f"{column}, clock {timing}: {problem}")
+
+    figures = {}
+    for stage in ("int1", "int2"):
+        if len(settle.get(stage, [])) == len(STARTUP_TIMINGS):
+            figures[f"{stage}_settle_us"] = max(settle[stage])
+    for stage in ("int1", "int2"):
+        figures[f"{stage}_cm_error_mv"] = max(error[stage])
     if failures:
         raise PartialFigures(figures, "; ".join(failures))
     return figures
 
 
-BENCHES = {"tone": tone, "dc_transfer": dc_transfer, "vg_swing": vg_swing, "startup": startup}
+def assist_sweep(folder):
+    return assistant.figures(folder / "assist.dat")
+
+
+BENCHES = {"tone": tone, "dc_transfer": dc_transfer, "vg_swing": vg_swing, "startup": startup,
+           "overload": overload, "assist_sweep": assist_sweep,
+           "int1_alone": int1_alone}
 
 
 def main(argv=None):
