@@ -52,7 +52,7 @@ def test_overload_window_starts_after_the_wait(tmp_path, corner):
 
 def test_overload_catches_half_gain_and_swapped_sign(tmp_path, corner):
     start = [1.0] * (post.OVERLOAD_CLOCKS + post.OVERLOAD_WAIT)
-    write_dout(tmp_path / "overload.dat", start + [1, 1, -1, 1, 1, -1, -1, -1] * 32 + [1] * 8)
+    write_dout(tmp_path / "overload.dat", start + [1, 1, 1, -1, 1, -1, 1, -1] * 32 + [1] * 8)
     assert post.overload(tmp_path)["error_pct"] == pytest.approx(25.0)
     write_dout(tmp_path / "overload.dat", start + [-1, -1, -1, 1] * 64 + [1] * 8)
     assert post.overload(tmp_path)["error_pct"] == pytest.approx(100.0)
