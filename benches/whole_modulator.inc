@@ -7,8 +7,10 @@
 .include ../circuits/yermod.spice
 
 * With the default reltol of 1e-3 the StrongARM decides inputs of up to 5 mV wrongly, which
-* throws the loop into long limit cycles, so every whole-modulator transient runs at 1e-4.
-.options reltol=1e-4
+* throws the loop into long limit cycles, so every whole-modulator transient runs at 1e-4. KLU
+* and device bypass cut the CPU time by 39% and keep every decision of a 1e-5 run up to the
+* first one taken on less than 1 mV, at tt and ss_cold.
+.options reltol=1e-4 bypass=1 klu
 .param tper={1/fclk}
 .csparam tper={1/fclk}
 .csparam ibias_a={ibias}

@@ -17,17 +17,45 @@ Comparator decisions wrong at the default reltol
    Every whole-modulator transient now sets ``reltol=1e-4``, which costs 2.4 times the CPU time
    (vg_swing at tt, 160 clocks: 27 s against 64 s).
 
-Start-up limit cycle with a late clock
-   With the clock held off until the 10 us supply ramp was complete, the DAC sat at one state
-   through the ramp and drove both integrators into their rails. At ff_hot the loop then fell
-   into a 55 kHz limit cycle with v1 and v2 swinging +-1.9 V differential and never recovered
-   within 60 us, so the start-up post read no settling time. The first virtual ground moved by up
-   to 0.42 V while the first opamp was saturated, so the charge on C1 kept integrating beyond the
-   clipped output (windup). An ideal loop with the same coefficients recovers from every tried
-   large state when v1 is clipped without windup, and keeps a large limit cycle from some states
-   when it is not. The start-up bench now runs the clock from the start of the ramp with its
-   high level on the ramping supply, as an on-chip clock buffer gives it. Overload recovery of
-   the transistor loop is not solved by this and stays open (see the pending list).
+Overload lock-up
+   After 2 times full scale for 100 clocks and then +half scale, the schematic loop came back
+   after about 180 clocks at tt and never came back at ff_hot (``signoff sim
+   signoff/yermod.toml overload``). At ff_hot it stayed in a limit cycle with v1 and v2 clipped
+   at +-1.96 V differential, runs of about 37 ones and 17 zeros, and the first virtual ground
+   winding to 0.56 V (13.3% of full scale of error in the recovery window). A clock that starts
+   only at the end of the supply ramp gave the same lock-up, and at tt it settled only after 22.3
+   and 26.0 us against the 20 us rows. Two effects keep the loop there. Once the first opamp
+   clips, its virtual ground is released and C1 keeps integrating (windup). Once |v1| passes
+   about 1.5 V differential, the second OTA's 1.5 uA output branch can no longer carry v1/R2, its
+   own virtual ground follows v1 to the output, and the Rz path that stabilises the loop turns
+   over. The ideal-loop script reproduced the lock-up only with the second effect included
+   (``make overload``, ff_hot without the detector: 10.9% error and no recovery in 420 clocks),
+   and recovered in 74 to 95 clocks with windup alone. An overload detector now compares both
+   outputs of the first integrator with VREFP at each rising clock edge and closes transmission
+   gates across C1 and C2 for the low half of that clock. The model recovers within a clock at
+   every corner, and the transistor loop meets the recovery row at every corner (0, 0 and 0.78%
+   of full scale at tt, ss_cold and ff_hot, schematic, ``signoff sim signoff/yermod.toml overload
+   --corner tt,ss_cold,ff_hot --schematic``). The switches leak 0.17 pA into each virtual ground
+   at ff and 70 C, the same with the output anywhere from 0.5 to 1.3 V, and their gates are
+   static in normal operation, so they inject no charge there.
+
+Detector comparator offset
+   The first cut of the detector used minimum-size StrongARM devices. Sixteen mismatch samples
+   gave 85 mV of offset (1 sigma), and with a -172 mV sample a 0 dBFS tone at 20 kHz tripped the
+   detector at ff_hot, where such a tone takes v1 to 0.71 V differential, 0.1 V per side below
+   VREFP. Near balance the decisions also moved with the simulator tolerance. The input pair is
+   now 16 times and the latch 8 times the minimum area, and the ``detector`` bench holds the trip
+   level between -80 and +200 mV of VREFP over 30 samples at each corner, at reltol 1e-5. The
+   first cut also held the reset for two clocks with two flip-flops. The model recovers as well
+   with half a clock, so the reset now lasts for the low half of the tripping clock and needs no
+   flip-flop.
+
+Start-up from rest
+   The start-up bench used to begin with the integrators at their final common mode from the
+   stated start. It now starts with every capacitor discharged, runs once with the clock
+   running through the supply ramp and once with the clock held low until the ramp ends, prints
+   the worse settling time of each integrator, and fails unless both common modes end within
+   50 mV of 0.9 V. The references ramp with VDD and stay below it.
 
 Second integrator common mode under large swings
    In the whole-modulator start-up at tt the second integrator's output common mode sat 90 mV
@@ -107,8 +135,58 @@ Input offset
    The 3-sigma input offset over 30 mismatch samples at tt read 8.0 mV at first (stretch row,
    limit 6 mV). Single-instance loads, a wider input pair and wider R1 and R1d segments brought it
    to 8.0 mV from 10.7 mV, and single matched devices in the assistant DAC to 6.13 mV. Larger
-   first-stage loads would buy about 0.2 mV of sigma but cost 11 degrees of CMFB margin, so the
-   stretch row stays unmet.
+   first-stage loads would buy about 0.2 mV of sigma but cost 11 degrees of CMFB margin. With R1
+   and R1d drawn as units (a new mismatch draw of every device) the same bench read 5.23 mV on
+   the schematic. The linear transconductor halved the diode side of its mirrors, so its
+   first-stage mirrors now carry twice the current for the same mismatch, and the row reads
+   7.49 mV on the extracted block (``signoff sim signoff/yermod.toml offset --corner tt``). No
+   further attempt was made this round, so the stretch row stays unmet.
+
+Distributed body capacitance of R1d
+   R1, R1d and C1 are now drawn in the schematic as the units that the layout uses (ten 15 kOhm
+   strips for each resistor, sixteen 20.5 um MIM units for each C1). With the units, the body
+   capacitance of R1d is spread along it, and the R1d current reaches the virtual ground over
+   1 to 5 ns after the DAC edge (half of it after about 2.3 ns at tt), while the assistant DAC's
+   current arrives at once. The output moves until the R1d current arrives, and C1 carries that
+   to the virtual ground. vg_swing rose from 3.2 to 14.0 mV at tt and from 8.9 to 12.6 mV at
+   ff_hot (schematic, nominal, single device against units). The quantizer now drives the
+   assistant DAC through an RC of the same res_high_po and MIM, squared by two kit inverters. On
+   the schematic int1_alone at tt read 13.9 mV without it and 7.0, 5.9 and 7.1 mV with
+   l = 20, 30 and 40 um, so l = 30 (2.5 ns) was kept. At ff_hot the same delay gives 20.8 mV
+   against 9.2 mV without it on the schematic, and 13.2 mV extracted, which the limit holds.
+
+Assistant transconductor third harmonic
+   The assistant sweep (``signoff sim signoff/yermod.toml assist_sweep --corner
+   tt,ss_cold,ff_hot``) gave an HD3 of -54.2, -52.5 and -55.5 dBc for the stage-1 current at
+   half scale against the -61 dBc budget, with a3/a1 of 0.04 to 0.05 per V2. The common-gate
+   node of the class-AB input is about 50 kOhm at its 0.5 uA idle current, 17% of the 250 kOhm
+   input resistor, and it falls as the signal current grows, so the transfer expands. The input
+   resistors went to 540 kOhm and the diode side of each mirror from four units to two, which
+   keeps the transconductance (7.65 uS at tt against 7.66 uS) and gives -70.4, -75.3 and
+   -73.2 dBc. No branch cuts off before full scale: the smallest slope is the one at zero input.
+
+Ideal wire loads in the drawn block
+   The first integrator's schematic still held four estimated wire-load capacitors, and LVS
+   refuses ideal elements. They were removed. The loop_int1 bench, which stays on the schematic,
+   now carries the drawn block's own ground capacitance on its outputs (190 fF) and virtual
+   grounds (110 fF) instead.
+
+Dummy fingers on the assistant DAC sources
+   The first drawing gave 34.4 mV on int1_alone at tt extracted against 13.9 mV on the schematic,
+   and vg_swing gave 54, 34 and 70 mV at tt, ss_cold and ff_hot. Swapping device groups of the
+   extracted netlist back to their schematic form showed the cause. Two shorted dummy fingers sat
+   on DPO and DNO, the assistant DAC's steered source nodes, and the nodes ran out to the riser
+   field, so they carried about 75 fF each and coupled to OUTN only. Both nodes jump by v1 at
+   every decision, and the charge appeared at the outputs. Width bins of the split fingers,
+   resistor heads and the virtual-ground asymmetry moved the figure by less than 0.6 mV. The
+   dummies now sit on IBDAC, VDD or DREF, and the nodes join their switches locally (18 and 9 fF),
+   which gives 4.2, 8.7 and 13.2 mV at tt, ss_cold and ff_hot.
+
+Extracted C1
+   Magic counts the met4 over each MIM unit as a capacitor between the plates, 652 fF for each C1,
+   so the extracted C1 is 4.7% larger than drawn. Magic's own MIM cell shows the same, and full
+   met4 plates were kept, because a t1 4.7% longer lies well inside the RC spread the loop is
+   designed for.
 
 Second integrator
 -----------------
@@ -153,6 +231,20 @@ Stand-in check that read nothing
    The first stand-in for vg_swing at ss_cold and ff_hot ran ``signoff sim`` with ``--samples 0``,
    which leaves a row with samples out, so no verdict was printed and CI failed on a missing line.
    It now runs the row's five samples at both corners.
+
+First integrator alone from the stated start
+   Held at +half scale from the stated start, the lone first integrator left its first-stage
+   nodes near the rails, and their release put up to 0.47 V onto C1 in the first clock, which a
+   lone integrator never removes. With mismatch that drift failed the v1 range check at ff_hot.
+   The int1_alone bench now takes its operating point at +full scale, where the input and DAC
+   currents cancel, steps to +half scale in the first ns, and starts the 1110 pattern so that v1
+   swings about zero.
+
+DC sweep under the compatibility mode
+   In the compatibility mode that signoff runs ngspice in, every step of a ``dc`` sweep of the
+   assistant fell back to gmin stepping, and the sweep took 5 min 46 s. The assist_sweep bench
+   ramps the input in a slow transient instead, which takes 6 s and agrees with the ``dc`` sweep
+   to 3.5 pA.
 
 Figure names
    Lines printed as ``loop_int1.phase_margin_deg = ...`` were ignored, because signoff adds the

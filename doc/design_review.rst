@@ -102,3 +102,120 @@ in this project. A run that has not been made yet says so.
      - medium
      - Keep the mirror, state the real band (about 20%), and hold the swing row with it.
      - ``vg_swing`` at every corner with 5 mismatch samples at tt.
+
+Second round
+------------
+
+The first transistor loop was read and run against the plan, and the plan's changed sections
+(overload, layout, assistant linearity, supply order, CPU) were reviewed again by one fresh
+reviewer with only the specification and the plan. Three cases from a separate review of the
+plan are included (13, 14 and 15 below). The overload detector, being a change of architecture,
+was then reviewed by another fresh reviewer against the specification and the plan, with the
+ideal-loop results and the transistor overload runs. Its findings follow as 19 to 24.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - Overload lock-up. After 1.3 times full scale for 100 clocks and then 0.3 V, the loop came
+       back after about 130 clocks at tt and stayed in a full-scale limit cycle at ff_hot, with
+       the first virtual ground winding up. A clock that starts after the supply ramp does the
+       same.
+     - high
+     - An overload detector on v1 resets both integrators, designed on an ideal loop that
+       reproduces the lock-up first. A clamp across C1 has no working window (13 below).
+     - The project's ``overload_recovery`` row at every corner, the start-up rows with both
+       clock timings, and ``make overload``.
+   * - 13
+     - Assistant transconductor harmonics reach the input only about 35 dB down, and the model
+       had no assistant cubic term, so it could pass SNDR and HD3 while the circuit misses them.
+       An input stage with too little headroom could also cut off before full scale at ss_cold.
+     - high
+     - Sweep the transconductor from minus to plus full scale at each corner, hold HD3 at
+       -61 dBc or better at half scale, and give the model its cubic term.
+     - The ``assist_sweep`` bench and the project's ``assistant_hd3_stage1``,
+       ``assistant_hd3_output`` and ``assistant_headroom`` rows at every corner. It missed at
+       first (-52.5 dBc at ss_cold) and was mended before drawing. The model term waits for the
+       model.
+   * - 14
+     - The start-up bench began from .ic at the final common mode, and settling to 1% of the
+       final value passes a common mode stuck near a rail.
+     - medium
+     - Start unpowered with every capacitor discharged, with the clock running and with it
+       late, and fail unless both common modes end within 50 mV of 0.9 V.
+     - ``startup`` and the project's ``startup_int1_cm`` and ``startup_int2_cm`` rows at every
+       corner.
+   * - 15
+     - Reference rails that come up before VDD forward-bias the n-well junctions of the VREFP
+       switches.
+     - medium
+     - VREFP and VREFN never exceed VDD, in power-up and power-down. The start-up bench ramps
+       them with VDD, and the datasheet states the sequence.
+     - ``startup`` (references ramped with VDD) and the datasheet's supply sequence.
+   * - 16
+     - A clamp across C1 has no window. 0.23 V lies between the normal peak of v1 and opamp
+       saturation, while a MOS clamp needs about 0.31 V at 70 C to go from 1 nA to 3 uA, and its
+       threshold moves by 0.2 V between ff_hot and ss_cold.
+     - high
+     - The clamp family is dropped.
+     - The detector review (19 to 24).
+   * - 17
+     - The vg_swing row ran its mismatch samples at tt alone, because the locked row listed no
+       corners. The project had blamed the tool.
+     - medium
+     - The locked row lists all three corners.
+     - ``vg_swing`` in the sign-off, now with its samples at every corner.
+   * - 18
+     - The body capacitance of R1d is distributed, so its current lags the DAC edge by a few ns
+       while the assistant DAC's does not. The kit's lumped model and a capacitance-only
+       extraction of one device hide it.
+     - medium
+     - R1 and R1d drawn in the schematic as the units of the layout, and the assistant DAC's
+       edge delayed to match.
+     - ``vg_swing`` and ``int1_alone_vg_swing``. The units raised vg_swing at tt from 3.2 to
+       14.0 mV, and the delay brought int1_alone to 5.9 mV on the schematic.
+   * - 19
+     - CI took 41 minutes against 30, almost all the tone bench. KLU changed decisions, and a
+       rule that a faster setting must keep every decision cannot pass.
+     - medium
+     - A faster setting must match a reltol 1e-5 run at every decision whose comparator input
+       exceeds 1 mV, up to the first difference, and keep the rows within their spread. A
+       2048-clock record would leave too little margin on the 68 dB row.
+     - The cost per clock and the CI wall time in the design notes.
+   * - 20
+     - The detector comparators were minimum size, with 85 mV of offset (1 sigma) from 16
+       samples. With a -172 mV sample a 0 dBFS tone at 20 kHz tripped the detector at ff_hot.
+     - high
+     - Input pair 16 times and latch 8 times the minimum area (about 20 mV), and a row on the
+       trip level with 30 samples at each corner.
+     - The ``detector`` bench and the project's ``detector_trip_p`` and ``detector_trip_n``
+       rows (-80 to +200 mV of VREFP).
+   * - 21
+     - The ideal-loop check of legal inputs tried only DC and a 1 kHz sine. A 0 dBFS sine at 10
+       or 20 kHz takes v1 to 0.71 V differential at ff_hot, not 0.56 V.
+     - medium
+     - Sweep 0 dBFS sines up to 20 kHz, and state the trip level in the datasheet.
+     - ``make overload`` (``model/overload_result.md``) and the datasheet.
+   * - 22
+     - Near balance the minimum-size detector decided differently at reltol 1e-4 and 1e-5.
+     - medium
+     - The larger comparators, and the trip-level bench at 1e-5.
+     - ``detector``.
+   * - 23
+     - The benches did not state the detector's starting state, so at ss_cold every transient
+       began with an unstated reset.
+     - low
+     - The stated start clears both detector latches.
+     - ``benches/whole_modulator.inc``.
+   * - 24
+     - The 100-clock overload ends inside a reset at both extreme corners, the easiest phase.
+     - low
+     - Other overload lengths were run on the ideal loop (90 to 110 clocks, within 0.78% of full
+       scale). No transistor run ends just before a trip.
+     - Not covered on transistors. Listed in the design notes.

@@ -3,7 +3,8 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from model.loop import FULL_SCALE, LoopValues, simulate, tone_sqnr, zero_hz
+from model.loop import (CORNERS, FULL_SCALE, RESET_CLOCKS, THRESHOLD, LoopValues, overload_recovery,
+                        simulate, simulate_large, tone_sqnr, zero_hz)
 
 
 def test_zero_sits_at_plan_frequency():
@@ -31,3 +32,27 @@ def test_noise_shaping_reaches_mod2_level():
 def test_delay_beyond_substep_is_refused():
     with pytest.raises(ValueError, match="retiming delay"):
         simulate(replace(LoopValues(), delay=30e-9), 16, 0.1, 1e3)
+
+
+def test_second_ota_current_limit_locks_the_fast_corner_without_detector():
+    factor, limits = CORNERS["ff_hot"]
+    error, settle, _ = overload_recovery(LoopValues(rc_factor=factor), limits)
+    assert error > 2
+    assert settle == 320
+
+
+def test_detector_brings_every_corner_back():
+    for factor, limits in CORNERS.values():
+        cured = replace(limits, threshold=THRESHOLD, reset_clocks=RESET_CLOCKS)
+        error, settle, _ = overload_recovery(LoopValues(rc_factor=factor), cured)
+        assert error < 2
+        assert settle < 20
+
+
+def test_half_scale_never_trips_the_detector():
+    factor, limits = CORNERS["ff_hot"]
+    cured = replace(limits, threshold=THRESHOLD, reset_clocks=RESET_CLOCKS)
+    _, v1_peak, _, reset = simulate_large(LoopValues(rc_factor=factor), cured,
+                                          np.full(512, 0.5 * FULL_SCALE), substeps=16)
+    assert not reset.any()
+    assert v1_peak.max() < THRESHOLD

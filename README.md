@@ -8,8 +8,12 @@ Two active-RC integrators drive a StrongARM comparator. A kit flip-flop retimes 
 drives a resistive NRZ DAC that switches each side between VREFP (1.35 V) and VREFN (0.45 V). The first
 integrator uses opamp assistance: an assistant transconductor and an assistant current DAC deliver
 the integrating capacitor's current straight into the opamp's first stage and output, so the Miller
-opamp only corrects the residual and its virtual ground stays quiet. A resistor Rg from each output
-of the second integrator back to the first virtual ground puts the NTF zero at 12.9 kHz.
+opamp only corrects the residual and its virtual ground stays quiet. The assistant DAC is driven
+through a short RC delay, so that its current arrives with the R1d current, whose body capacitance
+is spread along the resistor. A resistor Rg from each output of the second integrator back to the
+first virtual ground puts the NTF zero at 12.9 kHz. An overload detector compares each output of
+the first integrator with VREFP at every clock edge and, after a trip, shorts C1 and C2 for the low
+half of that clock, so the loop comes back by itself from any overload or late clock.
 
 ```
  VINP,VINN ─R1─┬─vg─┤ first opamp (Miller, CMFB) ├─v1─R2─┤ OTA2 (folded cascode) ├─v2─┤ StrongARM ├─SR─┤ DFF ├─┬─ DOUT
@@ -17,7 +21,11 @@ of the second integrator back to the first virtual ground puts the NTF zero at 1
                │      assistant gm and assistant DAC ◄───────────────────────────────── D, DB ◄──────────────────┤
  DACP,DACN ─R1d┘  C1 from vg to v1             Rg from v2 back to vg                                               │
       ▲ transmission gates to VREFP / VREFN, driven by sky130_fd_sc_hd cells ◄──────────────────────────────────────┘
+ overload detector: two StrongARMs on v1 against VREFP, NAND latches, kit gates ──► reset switches across C1 and C2
 ```
+
+The first integrator is drawn (`layout/first_integrator.py`) and passes DRC and LVS; every bench
+that holds it simulates its extracted netlist.
 
 ## Results
 
@@ -60,8 +68,8 @@ The project needs these tools on the machine:
   each figure to the specification's limits and plants the listed faults. Its last line is the
   verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that
   failed is on the pending list.
-- ngspice 45 and the sky130A PDK under `$PDK_ROOT`.
-- Python 3.11 with numpy, scipy, pytest and matplotlib.
+- ngspice 45, Magic and netgen (through `signoff`), and the sky130A PDK under `$PDK_ROOT`.
+- Python 3.11 with numpy, scipy, pytest, matplotlib and klayout.
 
 ## Use
 
@@ -79,23 +87,28 @@ writes `doc/tone_spectrum_tt.png`:
 make tone
 ```
 
-Tests of the measurement code and the ideal-loop script:
+Tests of the measurement code, the ideal-loop script and the finger merge:
 
 ```
 make test
 ```
 
-`make bench BENCH=vg_swing CORNER=ss_cold` runs one bench at one corner, `make loop` reprints the
-ideal-loop table, and `make signoff` runs the whole sign-off (CI does this too).
+`make extracted` draws the first integrator into `build/first_integrator.gds` and writes its
+extracted netlist with the parallel fingers merged (`build/first_integrator_merged.spice`), which
+the long transients of `signoff/yermod.toml` simulate. `make bench BENCH=vg_swing CORNER=ss_cold`
+runs one bench at one corner, `make loop` and `make overload` reprint the ideal-loop tables,
+`make crossings` runs the crossings outside CI, `make layout-plot` redraws the layout picture, and
+`make signoff` runs the whole sign-off of both configurations (CI does this too).
 
 ## Layout
 
 | path | contents |
 |---|---|
-| `circuits/` | one subcircuit file a block (`first_integrator`, `second_integrator`, `quantizer`, `feedback_dac`, `bias`) and the top cell `yermod` |
+| `circuits/` | one subcircuit file a block (`first_integrator`, `second_integrator`, `quantizer`, `feedback_dac`, `bias`, `overload_detector`) and the top cell `yermod`; `first_integrator_core` holds the first integrator with its loops open for the loop-gain bench |
+| `layout/` | the klayout.db script that draws the first integrator, and its picture |
 | `benches/` | ngspice testbenches, one a figure group; `whole_modulator.inc` holds the sources shared by the transient benches |
-| `scripts/` | measurement code: spectrum, bitstream, swing and settling figures read from the benches' waveforms |
-| `model/` | the ideal continuous-time loop and its recorded result |
-| `signoff/` | the sign-off configuration, the locked limits (a copy, never edited) and the pending list |
+| `scripts/` | measurement code (spectrum, bitstream, swing, settling and assistant linearity figures read from the benches' waveforms) and the finger merge of the extracted netlist |
+| `model/` | the ideal continuous-time loop, with clipping, windup and the overload detector, and its recorded results |
+| `signoff/` | the sign-off configurations (`yermod`, kind models, and `first_integrator`, kind analog), the locked limits (copies, never edited), the pending list, and in `crossings/` the corners used outside CI |
 | `tests/` | pytest tests, and in `tests/faults/` the planted faults |
 | `doc/` | datasheet, design review, design notes and plots |
