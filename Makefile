@@ -48,8 +48,8 @@ signoff: extracted
 # each block's shortest bench at the crossings that the ranges allow, outside CI; slow and cold
 # is the ss_cold corner itself
 crossings: extracted
-	signoff sim $(CONFIG) $(CROSSINGS) --corner ff_hot --at vdd=1.62 --samples 0 -j 4 --out build/crossings/fast_hot_low
-	signoff sim signoff/crossings/yermod.toml $(CROSSINGS) --corner ff_rc_high,ss_rc_low --samples 0 -j 4 --out build/crossings/passives
+	signoff sim $(CONFIG) $(CROSSINGS) --corner ff_hot --at vdd=1.62 --samples 0 -j 3 --out build/crossings/fast_hot_low
+	signoff sim signoff/crossings/yermod.toml $(CROSSINGS) --corner ff_rc_high,ss_rc_low --samples 0 -j 3 --out build/crossings/passives
 
 clean:
 	rm -rf build

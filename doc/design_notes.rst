@@ -37,7 +37,9 @@ Overload lock-up
    of full scale at tt, ss_cold and ff_hot, schematic, ``signoff sim signoff/yermod.toml overload
    --corner tt,ss_cold,ff_hot --schematic``). The switches leak 0.17 pA into each virtual ground
    at ff and 70 C, the same with the output anywhere from 0.5 to 1.3 V, and their gates are
-   static in normal operation, so they inject no charge there.
+   static in normal operation, so they inject no charge there. The transistor runs cover one
+   overload length (100 clocks), which decides where in the reset cycle the overload ends. On the
+   ideal loop overloads of 90 to 110 clocks all stay within 0.78% of full scale at every corner.
 
 Detector comparator offset
    The first cut of the detector used minimum-size StrongARM devices. Sixteen mismatch samples
@@ -205,24 +207,111 @@ DC gain at ff_hot
 Crossings
 ---------
 
-The shortest benches were run once at fast and hot with a 1.62 V supply
-(``signoff sim signoff/yermod.toml BENCH --corner ff_hot --at vdd=1.62``). Every row held: first
-opamp phase margins 59.1 and 51.8 degrees, second OTA 74.5 and 68.5 degrees, noise 25.1 uVrms,
-virtual-ground swing 10.8 mV, DC transfer 0.78% and 0% of full scale, start-up 10.8 us and 13.9 us,
-and the quantizer made no wrong decision with 0.49 ns of retiming margin. Passives against
-transistors has not been run.
+Each block's shortest bench was run once outside CI (``make crossings``) at fast and hot with a
+1.62 V supply and with the passives against the transistors (res and cap high with ff at 1.98 V
+and 70 C, low with ss at 1.62 V and 0 C). Slow and cold is the ss_cold corner itself. Every row
+held, with the extracted first integrator in the whole-modulator benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ff, 1.62 V, 70 C
+     - ff, RC high
+     - ss, RC low
+   * - first opamp phase margin, differential and CMFB (deg)
+     - 57.1 and 51.0
+     - 71.9 and 62.4
+     - 58.9 and 54.0
+   * - second OTA phase margin, differential and CMFB (deg)
+     - 74.6 and 68.6
+     - 73.4 and 74.6
+     - 73.5 and 68.5
+   * - input-referred noise (uVrms)
+     - 26.2
+     - 28.6
+     - 23.3
+   * - assistant HD3, first-stage and output current (dBc)
+     - -70.4 and -71.4
+     - -80.2 and -83.2
+     - -69.8 and -75.6
+   * - virtual-ground swing, nominal (mV)
+     - 11.8
+     - 15.9
+     - 15.8
+   * - DC transfer error, +half and -half scale (% FS)
+     - 0 and 0
+     - 0 and 0
+     - 0 and 0.78
+   * - overload recovery error (% FS)
+     - 0.78
+     - 0.78
+     - 0.78
+   * - quantizer wrong decisions, retiming margin (ns)
+     - 0, 0.49
+     - 0, 0.28
+     - 0, 0.54
+
+The first attempt ran the crossings at low priority beside CI, and the three whole-modulator
+benches at 1.62 V were stopped by the 30-minute limit of a run before they finished. They were run
+again once CI had finished.
 
 Simulation cost
 ---------------
 
-One clock of the whole modulator costs 0.425 s of CPU at tt and 0.463 s at ss_cold, measured on a
-64-clock run of the supply bench with ``reltol=1e-4`` (``ngspice -b`` on the deck that
-``signoff sim`` writes, less the 1.4 s and 1.6 s of a zero-length run). At the default reltol it
-was 0.152 s at tt. The tone bench (4160 clocks) took 30.5 minutes alone at tt and about 32 minutes
-inside a whole ``signoff run``, so its ``minutes`` is 70. The whole of ``.ci/run`` on a fresh clone took
-33.1 minutes of wall time on 8 cores before the vg_swing corner check was added, which adds
-2.7 minutes. The last full run took 41.3 minutes, with 36.9 minutes in the sign-off's spec check,
-so CI misses the 30 minutes aimed at because of the tone bench. The quantizer and bias benches carry no row, so the sign-off does not run them.
+One clock of the whole modulator cost 0.425 s of CPU at tt and 0.463 s at ss_cold in the first
+landing (64-clock run, ``reltol=1e-4``), and the tone bench 30.5 minutes. The figures below are
+16.5-clock runs of the vg_swing deck at tt on this machine while other jobs shared it, so they
+compare with each other but not with the first landing's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist
+     - analysis time (s)
+     - device load time (s)
+     - equations
+   * - first landing, schematic
+     - 15.8
+     -
+     -
+   * - this schematic (units, detector, reset switches, assistant drive)
+     - 20.1
+     - 15.0
+     - 1575
+   * - Magic's netlist of the drawn block
+     - 52.2
+     - 37.1
+     - 2452
+   * - the same with its parallel fingers merged
+     - 33.1
+     - 22.9
+     -
+
+Device evaluation takes most of the time, and Magic's netlist holds 192 transistor fingers in the
+first integrator, against 67 instances once the fingers between the same nets, with the same W and
+L, are merged with ``m``. ``scripts/fingers.py`` does that merge (averaging each junction on its
+own net), and ``signoff/yermod.toml`` simulates the merged netlist. It gives the same
+virtual-ground swing as Magic's netlist within 0.02 mV at every corner (6.99, 8.32 and 13.33 mV
+against 6.97, 8.32 and 13.33 mV). Merging the series resistor segments as well, and moving
+couplings below 1 fF to ground, gained only 12% more, so neither is done.
+
+KLU with device bypass was held to the rule of the plan's CPU section. Against a 160-clock
+``reltol=1e-5`` run of the tone input, ``reltol=1e-4`` with ``bypass=1`` and ``klu`` kept all 160
+decisions at tt, and at ss_cold the first 104, with the first difference at clock 105 on a
+0.15 mV comparator input (the same as plain ``reltol=1e-4``). vg_swing read 7.02, 8.32 and
+13.37 mV against 6.99, 8.32 and 13.33 mV, and dc_transfer stayed within one count. The 160-clock
+run at ss_cold took 3 min 35 s against 5 min 55 s without them (bypass alone, 4 min 27 s), so
+every whole-modulator transient now sets both. The start-up bench, which starts from rest, keeps
+plain ``reltol=1e-4``, because the rule was not run on it.
+
+Even so, the whole of ``.ci/run`` on a fresh clone took 124 minutes of wall time on 8 cores, far
+above the 30 minutes aimed at. The sign-off of ``signoff/yermod.toml`` spent 111 minutes in its
+spec check, almost all of it the 4160-clock tone bench on the extracted first integrator, and
+``signoff/first_integrator.toml`` took about 6 minutes. The tone bench's ``minutes`` is 180. A
+shorter record is not used, because the plan (*Yermod architecture*, section CPU) gives a spread
+of 2.2 dB for a 2048-clock record of the ideal loop, which would leave the 68 dB row too little
+margin.
 
 Testbenches
 -----------

@@ -214,8 +214,9 @@ ideal-loop results and the transistor overload runs. Its findings follow as 19 t
      - The stated start clears both detector latches.
      - ``benches/whole_modulator.inc``.
    * - 24
-     - The 100-clock overload ends inside a reset at both extreme corners, the easiest phase.
+     - The 100-clock overload ended inside a reset at both extreme corners (first cut of the
+       detector), the easiest phase.
      - low
      - Other overload lengths were run on the ideal loop (90 to 110 clocks, within 0.78% of full
        scale). No transistor run ends just before a trip.
-     - Not covered on transistors. Listed in the design notes.
+     - Not covered on transistors, as the design notes say.

@@ -29,36 +29,45 @@ that holds it simulates its extracted netlist.
 
 ## Results
 
-Every figure below comes from a transistor-level schematic simulation in ngspice. The figures are
-those of the whole sign-off, `signoff run signoff/yermod.toml` (as CI runs it), except the
-virtual-ground swing at ss_cold and ff_hot, which comes from
-`signoff sim signoff/yermod.toml vg_swing --corner ss_cold,ff_hot --samples 5` (CI runs it too). Noise is an estimate
-from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
-No block is drawn yet, so no figure is extracted.
+The figures below come from transistor-level simulation in ngspice. Rows marked extracted simulate
+the drawn first integrator's extracted netlist (Magic's, with its parallel fingers merged), and
+the others the schematic. Each row's figure is from the sign-off as CI runs it
+(`signoff run signoff/yermod.toml` and `signoff run signoff/first_integrator.toml`, bench named in
+the row). Noise is an estimate from .noise, because ngspice has no periodic noise analysis and its
+devices are silent in transient.
 
-| row | limit | tt | ss_cold | ff_hot | bench | source |
+| row | limit | tt | ss_cold | ff_hot | bench | netlist |
 |---|---|---|---|---|---|---|
-| supply current (uA) | at most 89 | 68.7 | | | supply | schematic |
-| tone SNDR, -6 dBFS, 4096 clocks (dB) | at least 68 | 72.2 | | | tone | schematic |
-| DC transfer error at +half scale (% FS) | at most 2 | 0 | 0.78 | 0.78 | dc_transfer | schematic |
-| DC transfer error at -half scale (% FS) | at most 2 | 0 | 0 | 0 | dc_transfer | schematic |
-| virtual-ground swing (mV), 5 mismatch samples at each corner | at most 25 | 3.7 to 6.5 | 6.8 to 12.3 | 8.2 to 11.8 | vg_swing | schematic until drawn |
-| first opamp phase margin (deg) | at least 55 | 67.7 | 75.7 | 58.9 | loop_int1 | schematic |
-| first opamp CMFB phase margin (deg) | at least 45 | 59.1 | 65.3 | 51.8 | loop_int1 | schematic |
-| second OTA phase margin (deg) | at least 45 | 73.0 | 72.2 | 74.5 | loop_int2 | schematic |
-| second OTA CMFB phase margin (deg) | at least 45 | 71.4 | 74.7 | 68.1 | loop_int2 | schematic |
-| start-up, first integrator CM (us) | at most 20 | 10.5 | 11.3 | 10.7 | startup | schematic |
-| start-up, second integrator CM (us) | at most 20 | 13.6 | 12.8 | 14.3 | startup | schematic |
-| input-referred noise, 20 Hz to 20 kHz (uVrms) | at most 40 | 24.5 | 24.2 | 25.2 | noise | schematic, .noise estimate |
-| input offset, 3 sigma of 30 samples (mV), stretch | at most 6 | 6.13 | | | offset | schematic |
+| supply current (uA) | at most 89 | 71.9 | | | supply | extracted |
+| tone SNDR, -6 dBFS, 4096 clocks (dB) | at least 68 | 70.5 | | | tone | extracted |
+| DC transfer error at +half scale (% FS) | at most 2 | 0 | 0.78 | 0 | dc_transfer | extracted |
+| DC transfer error at -half scale (% FS) | at most 2 | 0 | 0 | 0 | dc_transfer | extracted |
+| virtual-ground swing (mV), 5 mismatch samples | at most 25 | 5.7 to 8.8 | 6.4 to 11.3 | 11.7 to 18.6 | vg_swing | extracted |
+| first integrator alone, virtual-ground swing (mV), 5 samples | at most 25 | 4.5 to 5.2 | 7.3 to 9.1 | 13.7 to 16.7 | int1_alone | extracted |
+| first opamp phase margin (deg) | at least 55 | 65.6 | 73.7 | 56.9 | loop_int1 | schematic |
+| first opamp CMFB phase margin (deg) | at least 45 | 58.5 | 64.9 | 51.0 | loop_int1 | schematic |
+| second OTA phase margin (deg) | at least 45 | 73.1 | 72.3 | 74.6 | loop_int2 | schematic |
+| second OTA CMFB phase margin (deg) | at least 45 | 71.5 | 74.8 | 68.3 | loop_int2 | schematic |
+| start-up, first integrator CM, worse clock timing (us) | at most 20 | 12.1 | 11.9 | 11.5 | startup | extracted |
+| start-up, second integrator CM, worse clock timing (us) | at most 20 | 11.5 | 13.2 | 10.9 | startup | extracted |
+| start-up, final CM error, first and second integrator (mV) | at most 50 | 8.4, 3.2 | 8.6, 5.8 | 9.3, 3.0 | startup | extracted |
+| overload recovery (% FS) | at most 2 | 0 | 0 | 0 | overload | extracted |
+| input-referred noise, 20 Hz to 20 kHz (uVrms) | at most 40 | 25.3 | 25.0 | 26.4 | noise | extracted, .noise estimate |
+| assistant HD3 at half scale, first-stage current (dBc) | at most -61 | -70.4 | -75.3 | -73.2 | assist_sweep | schematic |
+| assistant HD3 at half scale, output current (dBc) | at most -61 | -73.7 | -83.2 | -75.0 | assist_sweep | schematic |
+| assistant slope at full scale against zero input | at least 0.5 | 1.00 | 1.00 | 1.00 | assist_sweep | schematic |
+| detector trip above VREFP, 30 samples (mV) | -80 to 200 | -0.2 to 43.6 | -2.9 to 46.3 | 2.5 to 43.6 | detector | schematic |
+| input offset, 3 sigma of 30 samples (mV), stretch | at most 6 | 7.49 | | | offset | extracted |
 | model SNDR, model agreement, model HD3 | | not built | | | model | model |
 | decimator bench and flow | | not built | | | sinc3, flow | logic |
 
-The tone row is judged on a 4096-clock record. The ideal loop with the chosen element values and the
-measured 1.4 ns retiming delay gives 73.2, 72.9 and 67.2 dB at RC factors 1.27, 1 and 0.754 (mean of
-ten tones near 1 kHz, `make loop`, recorded in `model/loop_result.md`), against 73.1, 73.2 and 66.3 dB
-in the plan. The specification's 72 dB is judged on the model once it exists. What is
-not met or not built yet is listed in `signoff/pending`, which CI prints.
+The first integrator is drawn with no DRC error in Magic's full rules and the kit's KLayout deck
+and an LVS match, in 90305 um2 with 4935 fF of extracted wiring capacitance. The tone row is
+judged on a 4096-clock record. The ideal loop with the chosen element values and the measured
+1.4 ns retiming delay gives 73.2, 72.9 and 67.2 dB at RC factors 1.27, 1 and 0.754 (mean of ten
+tones near 1 kHz, `make loop`, recorded in `model/loop_result.md`). The specification's 72 dB is
+judged on the model once it exists. What is not met or not built yet is listed in
+`signoff/pending`, which CI prints.
 
 ## Tools
 
@@ -80,7 +89,7 @@ apt-get update && apt-get install -y make
 python3 -m pip install -r requirements.txt
 ```
 
-Main job, the whole modulator at typical with its spectrum (about 30 minutes on one core), which
+Main job, the whole modulator at typical with its spectrum (about 110 minutes on one core), which
 writes `doc/tone_spectrum_tt.png`:
 
 ```
