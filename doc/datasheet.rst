@@ -216,7 +216,7 @@ VREFP and VREFN must never exceed VDD, during power-up and power-down too. Each 
 the feedback DAC has its PMOS source on VREFP and its n-well on VDD, so a reference that leads the
 supply forward-biases that junction from a low-impedance rail, which can pull the reference down
 or trigger latch-up. The references should ramp with VDD (or after it) and fall with it (or
-before it). The start-up figures below are for references, bias current and input common mode
+before it). The start-up figures in the performance table are for references, bias current and input common mode
 ramping with VDD over 10 us from zero, with every capacitor discharged, both with the clock running
 through the ramp and with the clock starting only at its end.
 
@@ -229,10 +229,10 @@ differential at the first integrator. After a trip, transmission gates short C1 
 half of that clock, and the loop starts again from zero at the next edge. No legal input trips it:
 on the ideal loop a 0 dBFS sine of 1 to 20 kHz takes v1 to at most 0.71 V differential at ff_hot,
 and a DC input trips the detector from 1.08 times full scale at ss_cold and 1.09 times at tt and
-ff_hot (``make overload``). The trip lies 2.5 to 44 mV above VREFP over 30 mismatch samples at
-ff_hot (``signoff sim signoff/yermod.toml detector --corner ff_hot``). After 2 times full scale for
-100 clocks, the bitstream mean from 64 clocks after the overload ends is within one count of ideal
-at every corner. The bitstream carries no flag for a reset, so a decimator sees an overload only as
+ff_hot (``make overload``). The trip lies between -2.9 and 46.3 mV of VREFP over 30 mismatch
+samples at each corner (``detector`` bench in the sign-off). After 2 times full scale for 100
+clocks, the bitstream mean from 64 clocks after the overload ends equals the ideal one at every
+corner (``overload`` bench in the sign-off, extracted first integrator). The bitstream carries no flag for a reset, so a decimator sees an overload only as
 a full-scale output.
 
 Layout
@@ -255,5 +255,5 @@ Known limits
 
 - The assistant DAC current follows IBIAS and not R1, so the assistance is about 14% off at ss_cold
   and ff_hot, which sets most of the virtual-ground swing there.
-- The untrimmed input offset is 3 sigma 7.49 mV, above the 6 mV stretch figure.
+- The untrimmed input offset is 7.49 mV at 3 sigma, above the 6 mV stretch figure.
 - An overload shows in the bitstream only as full-scale codes, with no flag for a reset.
