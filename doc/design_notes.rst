@@ -37,7 +37,12 @@ Overload lock-up
    of full scale at tt, ss_cold and ff_hot, schematic, ``signoff sim signoff/yermod.toml overload
    --corner tt,ss_cold,ff_hot --schematic``). The switches leak 0.17 pA into each virtual ground
    at ff and 70 C, the same with the output anywhere from 0.5 to 1.3 V, and their gates are
-   static in normal operation, so they inject no charge there. The transistor runs cover one
+   static in normal operation, so they inject no charge there. With the detector taken out and the
+   switches held open, vg_swing at tt read 6.22 mV against 7.02 mV with it (nominal, extracted
+   first integrator, ``signoff sim signoff/yermod.toml vg_swing dc_transfer --corner tt
+   --samples 0``), inside the 3.1 mV spread of the five mismatch samples, and dc_transfer read 0
+   and 0% of full scale both ways. The noise bench holds the switches open and has no detector.
+   The tone bench was not run without the detector. The transistor runs cover one
    overload length (100 clocks), which decides where in the reset cycle the overload ends. On the
    ideal loop overloads of 90 to 110 clocks all stay within 0.78% of full scale at every corner.
 
