@@ -13,7 +13,7 @@ setup:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# first integrator drawing, and its picture for the datasheet
+# first integrator drawing
 layout:
 	$(PYTHON) layout/first_integrator.py
 
@@ -22,6 +22,7 @@ extracted: layout
 	signoff extract signoff/first_integrator.toml first_integrator
 	$(PYTHON) -m scripts.fingers build/extracted/first_integrator.spice build/first_integrator_merged.spice
 
+# its picture for the datasheet
 layout-plot: layout
 	$(PYTHON) layout/plot.py
 

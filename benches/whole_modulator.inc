@@ -2,8 +2,8 @@
 * Each deck sets vin_dc and vin_amp (V differential) and ftone before including this file. The clock
 * rises first at tper/2, and every transient starts with both integrators, both virtual grounds
 * and the comparator input at 0.9 V, with the flip-flop holding D = 1 and the overload latches
-* clear. A deck that overloads the
-* input sets vin_over (V differential, added to vin_dc) and over_clocks after the include.
+* clear. A deck that overloads the input sets vin_over (V differential, added to vin_dc) and
+* over_clocks after the include.
 .include ../circuits/yermod.spice
 
 * With the default reltol of 1e-3 the StrongARM decides inputs of up to 5 mV wrongly, which
