@@ -3,12 +3,14 @@ CONFIG := signoff/yermod.toml
 CORNER ?= tt
 CROSSINGS := loop_int1 loop_int2 noise assist_sweep quantizer bias vg_swing dc_transfer overload
 
-.PHONY: setup test layout extracted layout-plot loop overload tone bench signoff crossings clean
+MODEL_CORNERS := tt ss_cold ff_hot
 
-setup:
-	apt-get update -qq
-	apt-get install -y -qq make
-	$(PYTHON) -m pip install -q -r requirements.txt
+.PHONY: main test layout extracted layout-plot loop overload tone bench signoff crossings clean \
+	model-params model-sweep model-plots sinc3 flow
+
+# model spectrum at typical, in seconds
+main:
+	$(PYTHON) -m model.run tone --params model/params/tt.txt --plot doc/model_spectrum_tt.png
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -38,6 +40,30 @@ overload:
 tone: extracted
 	signoff sim $(CONFIG) tone --corner $(CORNER)
 	$(PYTHON) -m scripts.plot_spectrum build/signoff/yermod.sim.tone/spec/tone/$(CORNER) doc/tone_spectrum_$(CORNER).png
+
+# each corner's model parameters from the model bench, committed in model/params
+model-params: extracted
+	for corner in $(MODEL_CORNERS); do \
+		signoff sim $(CONFIG) model --corner $$corner --out build/model-params/$$corner || exit 1; \
+		$(PYTHON) -m model.run params build/model-params/$$corner/spec/model/$$corner/params.txt \
+			model/params/$$corner.txt --note "made by make model-params, the model bench at $$corner" \
+			|| exit 1; \
+	done
+
+# SNDR against level and the -6 dBFS figures at each corner, recorded in model/sweep_result.md
+model-sweep:
+	$(PYTHON) -m model.sweep
+
+# datasheet curves from the model
+model-plots:
+	$(PYTHON) -m model.plots
+
+# decimator testbenches and flow, outside the sign-off
+sinc3:
+	$(PYTHON) scripts/sinc3_bench.py --dir build/sinc3
+
+flow:
+	$(PYTHON) scripts/flow.py --dir build/flow
 
 bench: extracted
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

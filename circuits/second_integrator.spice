@@ -57,8 +57,11 @@ XMPX VCMFX VCMFX VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58
 .subckt second_integrator_network VDD VSS INP INN VGP VGN OUTP OUTN RESP RESN RST RSTB
 XR2P INP VGP VSS sky130_fd_pr__res_high_po w=0.35 l=602.1 $ R2 600 kOhm
 XR2N INN VGN VSS sky130_fd_pr__res_high_po w=0.35 l=602.1
-XRZP VGP ZP VSS sky130_fd_pr__res_high_po w=0.35 l=112.1 $ Rz 112.5 kOhm
-XRZN VGN ZN VSS sky130_fd_pr__res_high_po w=0.35 l=112.1
+* Rz is 132 kOhm and not the loop's 112.5 kOhm. The OTA's finite gm leaves its virtual ground
+* following the output current, which took 18% off the direct path's gain (model bench at tt),
+* and the extra 20 kOhm puts it back.
+XRZP VGP ZP VSS sky130_fd_pr__res_high_po w=0.35 l=131.5 $ Rz 132 kOhm
+XRZN VGN ZN VSS sky130_fd_pr__res_high_po w=0.35 l=131.5
 XC2P ZP OUTN sky130_fd_pr__cap_mim_m3_1 w=50.8 l=50.9 $ C2 5.2 pF
 XC2N ZN OUTP sky130_fd_pr__cap_mim_m3_1 w=50.8 l=50.9
 XRGP OUTP RESP VSS sky130_fd_pr__res_high_po w=0.35 l=3617.5 $ Rg 3.6 MOhm

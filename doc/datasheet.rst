@@ -13,9 +13,13 @@ The first integrator is drawn, and every whole-modulator figure simulates its ex
 (Magic's, with parallel fingers merged). The rows of the specification are those of the whole
 sign-off as CI runs it, ``signoff run signoff/yermod.toml`` and
 ``signoff run signoff/first_integrator.toml``. The other figures come from
-``signoff sim signoff/yermod.toml BENCH --corner CORNER`` on the bench named in the last column.
-The last column also says whether the figure is schematic or extracted. The model figures do not
-exist yet.
+``signoff sim signoff/yermod.toml BENCH --corner CORNER`` on the bench named in the last column,
+or from the make target named beside them. The last column also says whether a figure comes from
+the schematic, the extracted first integrator, the model or the logic.
+
+A real-number SystemVerilog model of the loop, whose parameters come from block simulations at
+each corner, judges the SNDR of long records, and a sinc3 decimate-by-32 filter turns the
+bitstream into 16-bit samples at 80 kS/s.
 
 Pins
 ----
@@ -187,6 +191,36 @@ Performance
      -
      -
      - offset, extracted
+   * - SNDR, -6 dBFS near 1 kHz, mean of four 2^18-clock records, with noise (dB)
+     - at least 72 at ss_cold
+     - 72.14
+     - 72.30
+     - 68.36
+     - model, model
+   * - model against transistors, DC transfer at +half and -half scale (% FS)
+     - at most 1.5
+     - 0 and 0
+     - 0.78 and 0
+     - 0 and 0.78
+     - model, model and extracted
+   * - HD3 at -6 dBFS near 1 kHz (dBc), stretch
+     - at most -90
+     - -97.3
+     - -99.6
+     - -79.5
+     - model, model
+   * - sinc3 testbench failures, unknown outputs after reset
+     - 0 and 0
+     - 0 and 0
+     -
+     -
+     - sinc3, logic
+   * - decimator flow, route violations, setup and hold slack at slow and fast (ns)
+     - 0, at least 0
+     - 0, 300.2 and 0.51, 309.1 and 0.15
+     -
+     -
+     - flow, logic
    * - retiming delay, CLK to DAC edge (ns)
      -
      - 1.46
@@ -200,14 +234,211 @@ Performance
      - 206
      - quantizer, schematic
 
-The SNDR at tt is judged on a 4096-clock record, whose start-to-start spread is about 1.4 dB on the
-ideal loop. The specification's 72 dB at the slow corner will be judged on the model. The ideal
-loop with these element values gives 73.2 dB at RC +27%, 72.9 dB at typical RC and 67.2 dB at
-RC -25% (``make loop``), so the fast corner loses about 6 dB and no trim recovers it.
+The transistor SNDR at tt is judged on a 4096-clock record, whose start-to-start spread is about
+1.4 dB on the ideal loop, so the specification's 72 dB is judged on the model. The fast corner
+loses about 3 dB there, because its RC products are 25% short and the loop's coefficients grow
+with them. No trim recovers it.
 
 .. figure:: tone_spectrum_tt.png
 
    Bitstream spectrum at tt, -6 dBFS at 1.875 kHz, extracted first integrator (``make tone``).
+
+Model
+-----
+
+The model (``model/yermod_model.sv``) steps the loop 64 times a clock with both integrators, the
+first opamp's GBW, DC gain and cubic term, the second OTA's GBW and gain, each opamp's output
+range, the assistant's residuals and its own cubic term, the input-referred noise as seeded
+Gaussian samples, the input offset, the DAC gain, the retiming delay, the NRZ DAC, the overload
+detector with its reset, and the 1-bit quantizer. The ``model`` bench of the sign-off takes every
+parameter from block simulations at its corner, the first integrator's from its extracted
+netlist, and compares the model's DC transfer with the transistors'. Each corner's parameters
+are committed in ``model/params`` (``make model-params``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - R1 C1, extracted (us)
+     - 2.150
+     - 2.684
+     - 1.679
+   * - DAC gain against the input path
+     - 0.9997
+     - 0.9994
+     - 1.0000
+   * - input offset, nominal (mV)
+     - 0.013
+     - 0.001
+     - 0.011
+   * - R2 C2 (us)
+     - 3.228
+     - 3.918
+     - 2.603
+   * - second integrator direct-path gain
+     - 0.185
+     - 0.189
+     - 0.178
+   * - first opamp loop crossover (MHz)
+     - 5.55
+     - 6.25
+     - 5.01
+   * - first opamp loaded DC gain (dB)
+     - 70.9
+     - 72.0
+     - 66.6
+   * - first opamp cubic coefficient (1/V^2)
+     - -41.5
+     - -47.9
+     - -33.4
+   * - assistant transconductor error
+     - -6.1%
+     - -4.6%
+     - -8.7%
+   * - assistant DAC error
+     - -0.1%
+     - 6.5%
+     - -6.8%
+   * - assistant cubic coefficient (1/V^2)
+     - 0.0061
+     - 0.0035
+     - 0.0045
+   * - second OTA loop crossover (MHz)
+     - 7.98
+     - 7.38
+     - 8.38
+   * - second OTA loaded DC gain (dB)
+     - 48.2
+     - 49.3
+     - 46.6
+   * - retiming delay (ns)
+     - 1.46
+     - 2.45
+     - 1.04
+   * - input-referred noise density (nV/rtHz)
+     - 179
+     - 176
+     - 186
+
+SNDR against input level comes from ``make model-sweep`` (``model/sweep_result.md``), with a
+65536-clock record of a 1.05 kHz tone for each level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - peak SNDR (dB)
+     - at (dBFS)
+     - dynamic range (dB)
+     - overloads from (dBFS)
+   * - tt
+     - 73.3
+     - -4
+     - 79.4
+     - -1
+   * - ss_cold
+     - 74.0
+     - -3
+     - 78.7
+     - -1
+   * - ff_hot
+     - 69.1
+     - -6
+     - 77.7
+     - -2
+
+Below -50 dBFS the SNDR no longer falls dB for dB, because idle tones of the single-bit loop set
+the floor there, so the dynamic range is taken from the straight line through -50 to -20 dBFS.
+No sine up to 0 dBFS at 1 kHz trips the overload detector at any corner.
+
+.. figure:: model_sndr_level.png
+
+   Model SNDR against input level at the three corners (``make model-plots``).
+
+.. figure:: model_spectra.png
+
+   Model spectra at -6 dBFS near 1 kHz, one record at each corner (``make model-plots``).
+
+.. figure:: model_virtual_ground.png
+
+   First virtual ground at tt, +half scale, in the model with the assistant and with both
+   assistant paths removed (``make model-plots``). The model holds only the static residual and
+   the opamp's single pole, so it shows neither the spikes at the DAC edges nor slewing. On
+   transistors the extracted swing is 5.7 to 8.8 mV at tt (vg_swing), and an early review run at
+   tt read 65 mV without the assistant and 3.2 mV with it over 128 clocks.
+
+Decimator
+---------
+
+``rtl/sinc3.sv`` is a sinc3 decimate-by-32 filter in the CIC form: three integrators at the
+modulator clock, three combs at 80 kHz, and 17-bit registers whose wrap-around the combs remove.
+Its DC gain is 32^3 = 32768, so exact positive full scale would need one more output bit, and the
+output saturates there at 32767.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - clk
+     - in
+     - the modulator clock, 2.56 MHz, rising edge
+   * - rst
+     - in
+     - synchronous reset, active high
+   * - din
+     - in
+     - DOUT of the modulator, 1 for +full scale
+   * - dout[15:0]
+     - out
+     - signed sample, 32767 for +full scale and -32768 for -full scale
+   * - valid
+     - out
+     - high for one clock with each new sample, every 32 clocks
+
+A sample is registered on every 32nd clock edge after reset (edge 32q + 31, counting from the
+first edge with rst low) and is the 94-tap sinc3 sum of the bits taken on edges 32q - 65 to
+32q + 28. The first three samples after reset include bits from before it. The ``sinc3`` bench
+feeds the model's bitstream (DC levels, a -6 dBFS tone, full scale both ways, long runs of ones
+and zeros, and a seeded random stream) and compares every sample with a direct-form FIR of the
+same bits. It finds no difference, and the Icarus reset test finds no unknown output bit.
+
+The stock OpenROAD flow places and routes it on sky130hd (``scripts/flow.py``, ``make flow``)
+at 2.56 MHz with 773 cells on a 154.66 by 154.66 um die. Its routed design has no DRC or antenna
+violation, and with a 5% derate the worst setup and hold slacks are 300.2 and 0.51 ns at the
+slow corner and 309.1 and 0.15 ns at the fast corner.
+
+Supply current by block
+-----------------------
+
+Mean over clocks 32 to 96 at tt with no input, one supply source a block (``supply_blocks``,
+extracted first integrator). The total equals the supply row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - current (uA)
+   * - first integrator with assistants
+     - 43.4
+   * - second integrator
+     - 12.1
+   * - bias, IBIAS included
+     - 8.0
+   * - quantizer
+     - 0.9
+   * - overload detector
+     - 0.2
+   * - DAC drivers
+     - 0.1
+   * - VREFP and VREFN (DAC and VCM divider)
+     - 3.6 and 3.6
+   * - total
+     - 71.9
 
 Supply and reference sequence
 -----------------------------
@@ -257,3 +488,7 @@ Known limits
   and ff_hot, which sets most of the virtual-ground swing there.
 - The untrimmed input offset is 7.49 mV at 3 sigma, above the 6 mV stretch figure.
 - An overload shows in the bitstream only as full-scale codes, with no flag for a reset.
+- The model leaves out the second OTA's output current limit, so it recovers from overloads that
+  would lock the transistor loop without the detector.
+- The fast corner's SNDR is about 3 dB short of the slow corner's, because its RC products are
+  25% short.

@@ -209,6 +209,17 @@ DC gain at ff_hot
    only 0.3 dB. The CMFB went from four split tails (2 uA) to two degenerated tails (1 uA) and the
    saving went into a 7 uA input tail, which gives 46.6 dB.
 
+Direct path short by the OTA's own 1/gm
+   The model bench's step test of the second integrator (``model_int2``) read a direct-path gain
+   of 0.154 at tt, 0.158 at ss_cold and 0.147 at ff_hot against Rz/R2 = 0.1875, with the
+   integration slope within 3.5% of R2 C2. The same network with an ideal amplifier reads 0.1878,
+   so the loss is the folded cascode's finite gm. Its virtual ground must follow the output
+   current (C2, the 1 pF output capacitors and Rg), which takes about 1/(gm R2) off the gain.
+   With the measured gain the model gave 71.9 dB at ss_cold, under the 72 dB row, and 64.7 dB at
+   ff_hot. Rz went from 112.5 to 132 kOhm, which reads 0.185, 0.189 and 0.178 at the three
+   corners. The ideal-loop element values in ``model/loop.py`` keep 112.5 kOhm, because they
+   stand for the gain that the loop needs.
+
 Crossings
 ---------
 
@@ -318,6 +329,70 @@ shorter record is not used, because the plan (*Yermod architecture*, section CPU
 of 2.2 dB for a 2048-clock record of the ideal loop, which would leave the 68 dB row too little
 margin.
 
+Model
+-----
+
+The real-number model (``model/yermod_model.sv``, run by Verilator) steps the loop 64 times a
+clock. At each corner the ``model`` bench takes its parameters from block simulations and writes
+them to ``params.txt`` in its run folder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - deck and figure
+     - netlist
+   * - R1 C1, DAC gain against the input, input offset, assistant residuals
+     - ``model_int1``, slopes of v1 and mean vg with static inputs
+     - extracted
+   * - R2 C2 and the direct path's gain
+     - ``model_int2``, step response of v2
+     - schematic
+   * - first opamp GBW and DC gain
+     - ``loop_int1``, ``ugf_hz`` and ``dc_gain_db``
+     - schematic
+   * - first opamp cubic coefficient
+     - ``opamp_sweep``, stage-1 current over +-50 mV at the operating point
+     - schematic
+   * - second OTA GBW and DC gain
+     - ``loop_int2``
+     - schematic
+   * - assistant cubic coefficient
+     - ``assist_sweep``, stage-1 current
+     - schematic
+   * - input-referred noise
+     - ``noise``, white with the same rms in 20 Hz to 20 kHz
+     - extracted, .noise estimate
+   * - retiming delay
+     - ``quantizer``, ``dac_edge_ns``
+     - schematic
+
+Rg C1 scales with the measured R1 C1, and the opamps' output ranges are those read from the
+transistor overload runs (``model/loop.py``). The second OTA's current limit is left out, so the
+model recovers from overloads that lock the transistor loop without the detector. The agreement
+rows run the model without noise, as the transistor transient has none.
+
+SNDR record and its spread
+   A single 2^18-clock record of a -6 dBFS tone near 1 kHz spread by 0.23 dB (standard deviation
+   of 32 records over eight noise seeds and four tones, 71.92 to 72.91 dB) with the ss_cold
+   parameters of ``model/params``. The row therefore takes the mean of four records, at 986,
+   1006, 1045 and 1064 Hz. Over the eight seeds that mean read 72.28 to 72.67 dB, a standard
+   deviation of 0.13 dB, against a mean margin of 0.38 dB to the 72 dB row.
+
+Half a clock missing at the start
+   The first model began its first clock at the first edge, while the transistor benches run half
+   a period with D = 1 before it. The model now runs that half period first. Its DC-transfer means
+   changed by one count at ss_cold and ff_hot, within the agreement rows either way.
+
+Input path read weak
+   The first ``model_int1`` started each case from .ic values. The first stage then left its
+   rails with a kick that took the virtual grounds' common mode to 1.3 V and still bent the v1
+   ramp after 1 us, and the input path read 13% weaker than the DAC path, where the DC transfer
+   shows them equal. A step to the case from a balanced operating point still left the ramp
+   bent by up to 5 mV at ff_hot (design review, 26). The deck now holds C1 in reset through the
+   operating point and opens it at 2 ns, the two halves of each ramp agree within 0.05%, and
+   the bench fails beyond 0.3%.
+
 Testbenches
 -----------
 
@@ -348,3 +423,12 @@ ngspice control language
    ``<`` in a control-section ``if`` is read as a redirection, so comparisons use ``lt``. Vectors
    made in one plot are gone once a later analysis makes a new plot, so operating-point checks
    are kept in ``set`` variables before the AC and noise analyses.
+
+Strings in ngspice control loops
+   ``if $case eq b`` inside a ``foreach`` over names compares vectors, not strings, so the
+   ``alterparam`` never ran and all three cases of ``model_int1`` repeated the first. The decks
+   index a vector of values with a counter instead.
+
+Per-block supply
+   ``let ua_$source = ...`` inside a ``foreach`` made no vector, so the first ``supply_blocks``
+   printed nothing. Its lines are written out one a block.

@@ -220,3 +220,54 @@ ideal-loop results and the transistor overload runs. Its findings follow as 19 t
      - Other overload lengths were run on the ideal loop (90 to 110 clocks, within 0.78% of full
        scale). No transistor run ends just before a trip.
      - Not covered on transistors, as the design notes say.
+
+Model and decimator
+-------------------
+
+The real-number model, its bench and the sinc3 decimator were reviewed by one fresh reviewer
+with the specification, the plan and the code, who ran the model and the decimator's testbenches
+but no transistor simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - The input offset counted the static virtual ground twice. The slopes of ``model_int1``
+       already lose (1 + g) vg / t1, and the model makes vg again from the assistant's residuals.
+       At ss_cold the offset read -1.06 mV where 0.35 mV kept the +half mean equal to the
+       transistors'.
+     - medium
+     - The slopes are corrected for the measured vg before they are solved, and the offset keeps
+       only the part of vg that the model does not make.
+     - ``test_model_bench.py`` builds its slopes with the vg term and a part the model misses.
+   * - 26
+     - The v1 ramp of ``model_int1`` was not straight (3.4 to 5.3 mV off its chord at ff_hot),
+       which moved the DAC gain by 3% across the window, and nothing checked it.
+     - medium
+     - The deck holds C1 in reset through the operating point and prints the slope of each half,
+       and the bench fails when they differ by more than 0.3%. The halves now agree within 0.05%.
+     - ``model`` bench at every corner.
+   * - 27
+     - The opamp's cubic coefficient, fitted with a cubic alone over +-50 mV, read about 12% low.
+     - low
+     - The fit takes a fifth-order term too.
+     - ``test_model_bench.py``.
+   * - 28
+     - After a reset the model always decided 1, while the comparator sees the drop across the
+       closed switches through Rz.
+     - low
+     - v2 keeps the sign of the current through the switches during a reset.
+     - ``test_model.py`` (detector trips on a large input), ``make model-sweep``.
+   * - 29
+     - A parameter missing from a file kept its built-in value silently, and ``model/params/tt.txt``
+       held only the seed. The quantizer deck's ``errors`` figure was not read.
+     - low
+     - The model stops unless every parameter is set, and the bench fails on a wrong decision
+       or a missing DAC edge in the quantizer deck.
+     - ``test_model.py``, ``model`` bench.

@@ -13,6 +13,23 @@ import numpy as np
 from scripts import post, spectrum
 
 
+def plot_record(bits, clocks, fclk, png, title, signal_bin=None):
+    power = spectrum.power_spectrum(bits, clocks)
+    frequency = np.arange(power.size) * fclk / clocks
+    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    full_scale = 0.5  # power of a sine of amplitude 1
+    axes.semilogx(frequency[1:], 10 * np.log10(power[1:] / full_scale + 1e-20), linewidth=0.7)
+    axes.axvline(20e3, color="grey", linestyle="--", linewidth=0.7)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("power (dBFS)")
+    axes.set_ylim(-160 if clocks > 8192 else -140, 0)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.set_title(f"{title}, {clocks} clocks, Hann")
+    figure.tight_layout()
+    figure.savefig(png)
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", help="run folder holding tone.dat")
@@ -23,21 +40,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     bits = post.decisions(Path(args.folder) / "tone.dat", post.TONE_SETTLE, post.TONE_CLOCKS, args.fclk, args.vdd)
-    power = spectrum.power_spectrum(bits, post.TONE_CLOCKS)
     sndr = spectrum.sndr_db(bits, post.TONE_CLOCKS, args.fclk, post.TONE_BIN)
-    frequency = np.arange(power.size) * args.fclk / post.TONE_CLOCKS
-
-    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
-    full_scale = 0.5  # power of a sine of amplitude 1
-    axes.semilogx(frequency[1:], 10 * np.log10(power[1:] / full_scale + 1e-20), linewidth=0.7)
-    axes.axvline(20e3, color="grey", linestyle="--", linewidth=0.7)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("power (dBFS)")
-    axes.set_ylim(-140, 0)
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.set_title(f"{args.title} SNDR {sndr:.1f} dB in 20 kHz, {post.TONE_CLOCKS} clocks, Hann".strip())
-    figure.tight_layout()
-    figure.savefig(args.png)
+    plot_record(bits, post.TONE_CLOCKS, args.fclk, args.png,
+                f"{args.title} SNDR {sndr:.1f} dB in 20 kHz".strip())
     print(f"sndr_db = {sndr:.2f}")
     return 0
 

@@ -1,0 +1,245 @@
+// Real-number model of the Yermod loop, stepped STEPS times a clock between rising edges of clk.
+module yermod_model #(
+    parameter int STEPS = 64
+) (
+    input  logic clk,
+    input  real  vin_dc,      // V differential
+    input  real  vin_amp,     // V peak differential
+    input  real  vin_hz,
+    output logic dout,        // 1 while the DAC feeds back -full scale
+    output real  v1_peak,     // largest |v1| and |vg| in the last clock
+    output real  vg_peak,
+    output logic tripped      // the detector reset the integrators in the last clock
+);
+    // PARAMETERS, READ FROM +params=FILE
+    // Every one must be set there, so the values below only document their size.
+    localparam int PARAMETERS = 23;
+    real fclk_hz = 2.56e6;
+    real full_scale_v = 0.9;
+    real t1_s = 2.025e-6;         // R1 C1
+    real dac_gain = 1.0;          // DAC path against the input path
+    real tg_s = 48.6e-6;          // Rg C1
+    real t2_s = 3.12e-6;          // R2 C2
+    real rz_ratio = 0.1875;       // Rz / R2
+    real ugf_hz = 15e6;           // first opamp with its real loads
+    real a0_db = 70.0;
+    real opamp_cubic = 0.0;       // 1/V^2 on vg
+    real assist_error = 0.0;      // transconductor against 1/R1
+    real assist_dac_error = 0.0;  // assistant DAC against the DAC
+    real assist_cubic = 0.0;      // 1/V^2 on vin
+    real ota2_a0_db = 60.0;
+    real ota2_ugf_hz = 10e6;
+    real v1_range_v = 1.78;
+    real v2_range_v = 1.74;
+    real delay_s = 1.4e-9;        // clock edge to DAC edge
+    real detector_v = 0.9;        // |v1| that trips the overload detector
+    real reset_from = 0.5;        // fraction of the clock at which the reset starts
+    real noise_v_rthz = 0.0;      // input-referred, white over the band
+    real offset_v = 0.0;          // input-referred
+    real seed = 1.0;
+
+    // STATE, V DIFFERENTIAL
+    real q;          // charge on C1 over C1
+    real v1;         // first opamp output
+    real vg;         // first virtual ground, q - v1
+    real x2;         // second integrator's capacitor
+    real lag;        // v1 through the second OTA's bandwidth
+    real v2;         // comparator input
+    longint unsigned clocks;
+    logic decision;
+    logic [63:0] random_state;
+    real spare_gauss;
+    logic has_spare;
+    int trace_fd;             // every step of v1, vg and v2 with +trace=FILE
+
+    function automatic real uniform();
+        random_state = random_state ^ (random_state << 13);
+        random_state = random_state ^ (random_state >> 7);
+        random_state = random_state ^ (random_state << 17);
+        return (real'(random_state[63:11]) + 0.5) / 9007199254740992.0;
+    endfunction
+
+    // Box-Muller, both values used
+    function automatic real gauss();
+        real radius, angle;
+        if (has_spare) begin
+            has_spare = 1'b0;
+            return spare_gauss;
+        end
+        radius = $sqrt(-2.0 * $ln(uniform()));
+        angle = 6.283185307179586 * uniform();
+        spare_gauss = radius * $sin(angle);
+        has_spare = 1'b1;
+        return radius * $cos(angle);
+    endfunction
+
+    function automatic real clip(input real value, input real limit);
+        if (value > limit) return limit;
+        if (value < -limit) return -limit;
+        return value;
+    endfunction
+
+    task automatic read_params();
+        string path, name, line;
+        real value;
+        int fd, code, found;
+        if (!$value$plusargs("params=%s", path))
+            $fatal(1, "yermod_model: no +params=FILE");
+        fd = $fopen(path, "r");
+        if (fd == 0)
+            $fatal(1, "yermod_model: cannot open %s", path);
+        found = 0;
+        while ($fgets(line, fd) != 0) begin
+            if (line.len() < 2 || line[0] == "#")
+                continue;
+            code = $sscanf(line, "%s %f", name, value);
+            if (code != 2)
+                $fatal(1, "yermod_model: unreadable line in %s: %s", path, line);
+            case (name)
+                "fclk_hz": fclk_hz = value;
+                "full_scale_v": full_scale_v = value;
+                "t1_s": t1_s = value;
+                "dac_gain": dac_gain = value;
+                "tg_s": tg_s = value;
+                "t2_s": t2_s = value;
+                "rz_ratio": rz_ratio = value;
+                "ugf_hz": ugf_hz = value;
+                "a0_db": a0_db = value;
+                "opamp_cubic": opamp_cubic = value;
+                "assist_error": assist_error = value;
+                "assist_dac_error": assist_dac_error = value;
+                "assist_cubic": assist_cubic = value;
+                "ota2_a0_db": ota2_a0_db = value;
+                "ota2_ugf_hz": ota2_ugf_hz = value;
+                "v1_range_v": v1_range_v = value;
+                "v2_range_v": v2_range_v = value;
+                "delay_s": delay_s = value;
+                "detector_v": detector_v = value;
+                "reset_from": reset_from = value;
+                "noise_v_rthz": noise_v_rthz = value;
+                "offset_v": offset_v = value;
+                "seed": seed = value;
+                default: $fatal(1, "yermod_model: unknown parameter %s", name);
+            endcase
+            found++;
+        end
+        $fclose(fd);
+        if (found != PARAMETERS)
+            $fatal(1, "yermod_model: %s sets %0d parameters, %0d needed", path, found, PARAMETERS);
+    endtask
+
+    // START: the transistor benches' stated initial state
+    string trace_path;
+
+    initial begin
+        read_params();
+        q = 0.0;
+        v1 = 0.0;
+        vg = 0.0;
+        x2 = 0.0;
+        lag = 0.0;
+        v2 = 0.0;
+        decision = 1'b1;
+        clocks = 0;
+        random_state = 64'h9e3779b97f4a7c15 ^ 64'(longint'(seed));
+        has_spare = 1'b0;
+        v1_peak = 0.0;
+        vg_peak = 0.0;
+        tripped = 1'b0;
+        trace_fd = 0;
+        if ($value$plusargs("trace=%s", trace_path)) begin
+            trace_fd = $fopen(trace_path, "w");
+            if (trace_fd == 0)
+                $fatal(1, "yermod_model: cannot write %s", trace_path);
+        end
+    end
+
+    // STEPS FROM start_s
+    // The DAC keeps its old level for delay_s after the edge, which is shorter than a step, so
+    // the first step averages both levels. From reset_step on, both integrators are held at zero.
+    task automatic integrate(input real start_s, input int count, input real dac_old,
+                             input real dac_new, input int reset_step);
+        real step, time_s, vin, dac, noise_rms, weight;
+        real a0, a2, wu, w2, leak, settle, drive, target, vg_mean, assist;
+
+        step = 1.0 / (fclk_hz * STEPS);
+        a0 = 10.0 ** (a0_db / 20.0);
+        a2 = 10.0 ** (ota2_a0_db / 20.0);
+        wu = 6.283185307179586 * ugf_hz;
+        w2 = 6.283185307179586 * ota2_ugf_hz;
+        noise_rms = noise_v_rthz * $sqrt(0.5 / step);
+        if (delay_s > step)
+            $fatal(1, "yermod_model: the DAC delay must be shorter than a step");
+
+        for (int n = 0; n < count; n++) begin
+            time_s = start_s + (n + 0.5) * step;
+            vin = vin_dc + vin_amp * $sin(6.283185307179586 * vin_hz * time_s);
+            weight = (n == 0) ? delay_s / step : 0.0;
+            dac = dac_gain * (weight * dac_old + (1.0 - weight) * dac_new);
+
+            if (n >= reset_step) begin
+                // v2 keeps the sign of the current through the closed switches, as the
+                // comparator sees the drop across them through Rz
+                q = 0.0;
+                v1 = 0.0;
+                vg = 0.0;
+                x2 = 0.0;
+                lag = 0.0;
+                v2 = 1e-3 * rz_ratio * (vin + dac);
+            end else begin
+                // first integrator: dq/dt = (vin - vg)/t1 + (dac - vg)/t1 - (v2 + vg)/tg and
+                // dv1/dt = wu (vg + c3 vg^3 - v1/a0) + assistant, so vg = q - v1 relaxes at wu
+                assist = ((1.0 + assist_error) * (vin + assist_cubic * vin * vin * vin)
+                          + (1.0 + assist_dac_error) * dac) / t1_s;
+                drive = (vin + offset_v + noise_rms * gauss() + dac) / t1_s - v2 / tg_s;
+                leak = wu + 2.0 / t1_s + 1.0 / tg_s;
+                target = (drive - assist - wu * (opamp_cubic * vg * vg * vg - v1 / a0)) / leak;
+                settle = $exp(-leak * step);
+                vg_mean = target + (vg - target) * (1.0 - settle) / (leak * step);
+                q = q + step * (drive - vg_mean * (2.0 / t1_s + 1.0 / tg_s));
+                vg = target + (vg - target) * settle;
+                v1 = q - vg;
+                if (v1 > v1_range_v || v1 < -v1_range_v) begin
+                    // the opamp has clipped, so its virtual ground winds up
+                    v1 = clip(v1, v1_range_v);
+                    vg = q - v1;
+                end
+
+                // second integrator: C2 through R2, the direct Rz path through the OTA's bandwidth
+                x2 = x2 + step * (v1 - x2 / a2) / t2_s;
+                lag = lag + (v1 - lag) * (1.0 - $exp(-w2 * step));
+                v2 = clip(x2 + rz_ratio * lag, v2_range_v);
+            end
+
+            if (trace_fd != 0)
+                $fwrite(trace_fd, "%g %g %g %g\n", time_s + 0.5 * step, v1, vg, v2);
+            if ((v1 > v1_peak) || (-v1 > v1_peak)) v1_peak = (v1 > 0.0) ? v1 : -v1;
+            if ((vg > vg_peak) || (-vg > vg_peak)) vg_peak = (vg > 0.0) ? vg : -vg;
+        end
+    endtask
+
+    assign dout = decision;
+
+    // ONE CLOCK
+    // The first edge comes half a period after the start, as in the transistor benches, so the
+    // loop first runs that half period with the starting decision.
+    always @(posedge clk) begin : loop
+        real period, dac_old, dac_new;
+        logic trip;
+
+        period = 1.0 / fclk_hz;
+        if (clocks == 0)
+            integrate(0.0, STEPS / 2, -full_scale_v, -full_scale_v, STEPS);
+
+        dac_old = decision ? -full_scale_v : full_scale_v;
+        decision = (v2 >= 0.0);
+        dac_new = decision ? -full_scale_v : full_scale_v;
+        trip = (v1 > detector_v) || (v1 < -detector_v);
+        tripped = trip;
+        v1_peak = 0.0;
+        vg_peak = 0.0;
+        integrate((real'(clocks) + 0.5) * period, STEPS, dac_old, dac_new,
+                  trip ? $rtoi(reset_from * STEPS) : STEPS);
+        clocks = clocks + 1;
+    end
+endmodule

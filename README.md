@@ -58,16 +58,18 @@ devices are silent in transient.
 | assistant slope at full scale against zero input | at least 0.5 | 1.00 | 1.00 | 1.00 | assist_sweep | schematic |
 | detector trip above VREFP, 30 samples (mV) | -80 to 200 | -0.2 to 43.6 | -2.9 to 46.3 | 2.5 to 43.6 | detector | schematic |
 | input offset, 3 sigma of 30 samples (mV), stretch | at most 6 | 7.49 | | | offset | extracted |
-| model SNDR, model agreement, model HD3 | | not built | | | model | model |
-| decimator bench and flow | | not built | | | sinc3, flow | logic |
+| model SNDR, -6 dBFS near 1 kHz, mean of four 2^18-clock records (dB) | at least 72 at ss_cold | 72.14 | 72.30 | 68.36 | model | model |
+| model against transistors, DC transfer at +half and -half scale (% FS) | at most 1.5 | 0, 0 | 0.78, 0 | 0, 0.78 | model | model, extracted |
+| model HD3 at -6 dBFS (dBc), stretch | at most -90 | -97.3 | -99.6 | -79.5 | model | model |
+| sinc3 testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | sinc3 | logic |
+| decimator flow: route violations, slack at slow and fast, setup and hold (ns) | 0, at least 0 | 0, 300.2 and 0.51, 309.1 and 0.15 | | | flow | logic |
 
 The first integrator is drawn with no DRC error in Magic's full rules and the kit's KLayout deck
 and an LVS match, in 90305 um2 with 4935 fF of extracted wiring capacitance. The tone row is
-judged on a 4096-clock record. The ideal loop with the chosen element values and the measured
-1.4 ns retiming delay gives 73.2, 72.9 and 67.2 dB at RC factors 1.27, 1 and 0.754 (mean of ten
-tones near 1 kHz, `make loop`, recorded in `model/loop_result.md`). The specification's 72 dB is
-judged on the model once it exists. What is not met or not built yet is listed in
-`signoff/pending`, which CI prints.
+judged on a 4096-clock record, so the specification's 72 dB is judged on the model, whose
+parameters come from block simulations at each corner (`model/params`, `make model-params`).
+SNDR against level is recorded in `model/sweep_result.md` (`make model-sweep`). What is not met
+is listed in `signoff/pending`, which CI prints.
 
 ## Tools
 
@@ -78,36 +80,39 @@ The project needs these tools on the machine:
   verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that
   failed is on the pending list.
 - ngspice 45, Magic and netgen (through `signoff`), and the sky130A PDK under `$PDK_ROOT`.
+- Verilator 5 for the model, Icarus Verilog 13 for the decimator's testbenches, and the OpenROAD
+  flow scripts in `$FLOW_HOME` for the decimator's flow.
 - Python 3.11 with numpy, scipy, pytest, matplotlib and klayout.
 
 ## Use
 
-Set-up, from the repository root:
+Two commands, run from the repository root, each install what the project needs (make and the
+Python packages) and then run their job. The main job is the model's -6 dBFS spectrum at typical,
+which takes about a minute with the model's build and writes `doc/model_spectrum_tt.png`:
 
 ```
-apt-get update && apt-get install -y make
-python3 -m pip install -r requirements.txt
+./yermod.sh main
 ```
 
-Main job, the whole modulator at typical with its spectrum (about 110 minutes on one core), which
-writes `doc/tone_spectrum_tt.png`:
+The tests of the measurement code, the model's parameter extraction, the decimator's reference
+and benches, the flow's report parsers, the ideal-loop script and the finger merge:
 
 ```
-make tone
-```
-
-Tests of the measurement code, the ideal-loop script and the finger merge:
-
-```
-make test
+./yermod.sh test
 ```
 
 `make extracted` draws the first integrator into `build/first_integrator.gds` and writes its
 extracted netlist with the parallel fingers merged (`build/first_integrator_merged.spice`), which
-the long transients of `signoff/yermod.toml` simulate. `make bench BENCH=vg_swing CORNER=ss_cold`
-runs one bench at one corner, `make loop` and `make overload` reprint the ideal-loop tables,
-`make crossings` runs the crossings outside CI, `make layout-plot` redraws the layout picture, and
-`make signoff` runs the whole sign-off of both configurations (CI does this too).
+the long transients of `signoff/yermod.toml` simulate. `make tone` runs the transistor spectrum
+at typical (about 110 minutes on one core) and writes `doc/tone_spectrum_tt.png`.
+`make bench BENCH=vg_swing CORNER=ss_cold` runs one bench at one corner. The model's long runs are
+make targets whose results are committed: `make model-params` runs the model bench at each corner
+and copies its parameters into `model/params/`, `make model-sweep` writes SNDR against level into
+`model/sweep_result.md`, and `make model-plots` draws the model's curves for the datasheet.
+`make sinc3` and `make flow` run the decimator's testbenches and its OpenROAD flow outside the
+sign-off. `make loop` and `make overload` reprint the ideal-loop tables, `make crossings` runs the
+crossings outside CI, `make layout-plot` redraws the layout picture, and `make signoff` runs the
+whole sign-off of both configurations (CI does this too).
 
 ## Layout
 
@@ -115,9 +120,11 @@ runs one bench at one corner, `make loop` and `make overload` reprint the ideal-
 |---|---|
 | `circuits/` | one subcircuit file a block (`first_integrator`, `second_integrator`, `quantizer`, `feedback_dac`, `bias`, `overload_detector`) and the top cell `yermod`; `first_integrator_core` holds the first integrator with its loops open for the loop-gain bench |
 | `layout/` | the klayout.db script that draws the first integrator, and its picture |
-| `benches/` | ngspice testbenches, one a figure group; `whole_modulator.inc` holds the sources shared by the transient benches |
-| `scripts/` | measurement code (spectrum, bitstream, swing, settling and assistant linearity figures read from the benches' waveforms) and the finger merge of the extracted netlist |
-| `model/` | the ideal continuous-time loop, with clipping, windup and the overload detector, and its recorded results |
+| `benches/` | ngspice testbenches, one a figure group, the model's block decks, and the decimator's SystemVerilog testbenches; `whole_modulator.inc` holds the sources shared by the transient benches |
+| `scripts/` | measurement code (spectrum, bitstream, swing, settling and assistant linearity figures read from the benches' waveforms), the model bench, the decimator bench, the flow script and the finger merge of the extracted netlist |
+| `model/` | the real-number SystemVerilog model with its testbench, runner, level sweep and plots, each corner's parameters from the model bench, and the ideal continuous-time loop with its recorded results |
+| `rtl/` | the sinc3 decimator |
+| `flow/` | the decimator's OpenROAD flow settings and constraints |
 | `signoff/` | the sign-off configurations (`yermod`, kind models, and `first_integrator`, kind analog), the locked limits (copies, never edited), the pending list, and in `crossings/` the corners used outside CI |
 | `tests/` | pytest tests, and in `tests/faults/` the planted faults |
 | `doc/` | datasheet, design review, design notes and plots |
