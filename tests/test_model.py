@@ -1,4 +1,3 @@
-import numpy as np
 import pytest
 
 from model import run as model_run
