@@ -91,33 +91,33 @@ Performance
      - bench, netlist
    * - supply current, VDD plus VREFP, VREFN and IBIAS (uA)
      - at most 89
-     - 71.9
+     - 71.8
      -
      -
      - supply, extracted
    * - SNDR, -6 dBFS at 1.875 kHz, 4096 clocks, Hann (dB)
      - at least 68
-     - 70.5
+     - 71.6
      -
      -
      - tone, extracted
    * - HD3 in the same record (dBc)
      -
-     - -83.7
+     - -80.2
      -
      -
      - tone, extracted
    * - DC transfer error at +half and -half scale (% FS)
      - at most 2
      - 0 and 0
-     - 0.78 and 0
+     - 0 and 0
      - 0 and 0
      - dc_transfer, extracted
    * - virtual-ground swing, peak differential, 5 mismatch samples (mV)
      - at most 25
-     - 5.7 to 8.8
-     - 6.4 to 11.3
-     - 11.7 to 18.6
+     - 5.8 to 7.9
+     - 6.3 to 11.2
+     - 11.7 to 18.5
      - vg_swing, extracted
    * - first integrator alone, virtual-ground swing, 5 samples (mV)
      - at most 25
@@ -139,9 +139,9 @@ Performance
      - loop_int1, schematic
    * - second OTA phase margin, differential and CMFB (deg)
      - at least 45 and 45
-     - 73.1 and 71.5
-     - 72.3 and 74.8
-     - 74.6 and 68.3
+     - 71.8 and 71.3
+     - 71.0 and 74.6
+     - 73.4 and 68.0
      - loop_int2, schematic
    * - second OTA loaded DC gain (dB)
      -
@@ -170,8 +170,8 @@ Performance
    * - input-referred noise, 20 Hz to 20 kHz, .noise estimate (uVrms)
      - at most 40
      - 25.3
-     - 25.0
-     - 26.4
+     - 24.9
+     - 26.3
      - noise, extracted
    * - assistant HD3 at half scale, first-stage and output current (dBc)
      - at most -61
@@ -367,7 +367,7 @@ No sine up to 0 dBFS at 1 kHz trips the overload detector at any corner.
    First virtual ground at tt, +half scale, in the model with the assistant and with both
    assistant paths removed (``make model-plots``). The model holds only the static residual and
    the opamp's single pole, so it shows neither the spikes at the DAC edges nor slewing. On
-   transistors the extracted swing is 5.7 to 8.8 mV at tt (vg_swing), and an early review run at
+   transistors the extracted swing is 5.8 to 7.9 mV at tt (vg_swing), and an early review run at
    tt read 65 mV without the assistant and 3.2 mV with it over 128 clocks.
 
 Decimator
@@ -402,7 +402,7 @@ output saturates there at 32767.
 
 A sample is registered on every 32nd clock edge after reset (edge 32q + 31, counting from the
 first edge with rst low) and is the 94-tap sinc3 sum of the bits taken on edges 32q - 65 to
-32q + 28. The first three samples after reset include bits from before it. The ``sinc3`` bench
+32q + 28. The first three samples after reset are sums over a partly empty window. The ``sinc3`` bench
 feeds the model's bitstream (DC levels, a -6 dBFS tone, full scale both ways, long runs of ones
 and zeros, and a seeded random stream) and compares every sample with a direct-form FIR of the
 same bits. It finds no difference, and the Icarus reset test finds no unknown output bit.
@@ -438,7 +438,7 @@ extracted first integrator). The total equals the supply row.
    * - VREFP and VREFN (DAC and VCM divider)
      - 3.6 and 3.6
    * - total
-     - 71.9
+     - 71.8
 
 Supply and reference sequence
 -----------------------------

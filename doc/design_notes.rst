@@ -223,10 +223,11 @@ Direct path short by the OTA's own 1/gm
 Crossings
 ---------
 
-Each block's shortest bench was run once outside CI (``make crossings``) at fast and hot with a
+Each block's shortest bench was run outside CI (``make crossings``) at fast and hot with a
 1.62 V supply and with the passives against the transistors (res and cap high with ff at 1.98 V
 and 70 C, low with ss at 1.62 V and 0 C). Slow and cold is the ss_cold corner itself. Every row
-held, with the extracted first integrator in the whole-modulator benches.
+held, with the extracted first integrator in the whole-modulator benches. The table is the run
+made after Rz went to 132 kOhm. The run before it, with 112.5 kOhm, held every row too.
 
 .. list-table::
    :header-rows: 1
@@ -240,37 +241,37 @@ held, with the extracted first integrator in the whole-modulator benches.
      - 71.9 and 62.4
      - 58.9 and 54.0
    * - second OTA phase margin, differential and CMFB (deg)
-     - 74.6 and 68.6
-     - 73.4 and 74.6
-     - 73.5 and 68.5
+     - 73.5 and 68.4
+     - 72.0 and 74.4
+     - 72.3 and 68.2
    * - input-referred noise (uVrms)
-     - 26.2
-     - 28.6
-     - 23.3
+     - 26.1
+     - 28.5
+     - 23.2
    * - assistant HD3, first-stage and output current (dBc)
      - -70.4 and -71.4
      - -80.2 and -83.2
      - -69.8 and -75.6
    * - virtual-ground swing, nominal (mV)
-     - 11.8
-     - 15.9
+     - 11.9
+     - 15.5
      - 15.8
    * - DC transfer error, +half and -half scale (% FS)
      - 0 and 0
      - 0 and 0
      - 0 and 0.78
    * - overload recovery error (% FS)
+     - 0
      - 0.78
-     - 0.78
-     - 0.78
+     - 0
    * - quantizer wrong decisions, retiming margin (ns)
      - 0, 0.49
      - 0, 0.28
      - 0, 0.54
 
-The first attempt ran the crossings at low priority beside CI, and the three whole-modulator
-benches at 1.62 V were stopped by the 30-minute limit of a run before they finished. They were run
-again once CI had finished.
+The first attempt, with Rz at 112.5 kOhm, ran the crossings at low priority beside CI, and the
+three whole-modulator benches at 1.62 V were stopped by the 30-minute limit of a run before they
+finished. They were run again once CI had finished.
 
 Simulation cost
 ---------------
@@ -329,6 +330,13 @@ shorter record is not used, because the plan (*Yermod architecture*, section CPU
 of 2.2 dB for a 2048-clock record of the ideal loop, which would leave the 68 dB row too little
 margin.
 
+With the model, the decimator and the flow added, ``.ci/run`` on a fresh clone took 151 minutes
+(08:00 to 10:31 on 8 cores). The spec check of ``signoff/yermod.toml`` took 114 minutes, still set
+by the tone bench, while the model bench (about 17 minutes a corner, half of it its own
+transistor DC transfer), the flow (5 minutes) and the decimator bench ran beside it. The three
+faults then took 31 minutes, most of it the ``assistant_drive_swapped`` fault, which reruns
+vg_swing's 15 samples two at a time, and the model bench at ss_cold for ``rz_half_length``.
+
 Model
 -----
 
@@ -378,6 +386,13 @@ SNDR record and its spread
    parameters of ``model/params``. The row therefore takes the mean of four records, at 986,
    1006, 1045 and 1064 Hz. Over the eight seeds that mean read 72.28 to 72.67 dB, a standard
    deviation of 0.13 dB, against a mean margin of 0.38 dB to the 72 dB row.
+
+HD3 at the fast corner
+   The model reads -79.5 dBc of HD3 at -6 dBFS with the ff_hot parameters, against the -90 dBc
+   stretch row, and -97.3 and -99.6 dBc at tt and ss_cold. With ideal opamps and both cubic
+   terms removed it still reads -77.9 dBc, so the third harmonic comes from the single-bit loop
+   itself, whose coefficients grow as the RC products fall 25%, and not from a circuit's
+   nonlinearity. The row is a stretch row and stays listed as unmet.
 
 Half a clock missing at the start
    The first model began its first clock at the first edge, while the transistor benches run half

@@ -38,21 +38,21 @@ devices are silent in transient.
 
 | row | limit | tt | ss_cold | ff_hot | bench | netlist |
 |---|---|---|---|---|---|---|
-| supply current (uA) | at most 89 | 71.9 | | | supply | extracted |
-| tone SNDR, -6 dBFS, 4096 clocks (dB) | at least 68 | 70.5 | | | tone | extracted |
-| DC transfer error at +half scale (% FS) | at most 2 | 0 | 0.78 | 0 | dc_transfer | extracted |
+| supply current (uA) | at most 89 | 71.8 | | | supply | extracted |
+| tone SNDR, -6 dBFS, 4096 clocks (dB) | at least 68 | 71.6 | | | tone | extracted |
+| DC transfer error at +half scale (% FS) | at most 2 | 0 | 0 | 0 | dc_transfer | extracted |
 | DC transfer error at -half scale (% FS) | at most 2 | 0 | 0 | 0 | dc_transfer | extracted |
-| virtual-ground swing (mV), 5 mismatch samples | at most 25 | 5.7 to 8.8 | 6.4 to 11.3 | 11.7 to 18.6 | vg_swing | extracted |
+| virtual-ground swing (mV), 5 mismatch samples | at most 25 | 5.8 to 7.9 | 6.3 to 11.2 | 11.7 to 18.5 | vg_swing | extracted |
 | first integrator alone, virtual-ground swing (mV), 5 samples | at most 25 | 4.5 to 5.2 | 7.3 to 9.1 | 13.7 to 16.7 | int1_alone | extracted |
 | first opamp phase margin (deg) | at least 55 | 65.6 | 73.7 | 56.9 | loop_int1 | schematic |
 | first opamp CMFB phase margin (deg) | at least 45 | 58.5 | 64.9 | 51.0 | loop_int1 | schematic |
-| second OTA phase margin (deg) | at least 45 | 73.1 | 72.3 | 74.6 | loop_int2 | schematic |
-| second OTA CMFB phase margin (deg) | at least 45 | 71.5 | 74.8 | 68.3 | loop_int2 | schematic |
+| second OTA phase margin (deg) | at least 45 | 71.8 | 71.0 | 73.4 | loop_int2 | schematic |
+| second OTA CMFB phase margin (deg) | at least 45 | 71.3 | 74.6 | 68.0 | loop_int2 | schematic |
 | start-up, first integrator CM, worse clock timing (us) | at most 20 | 12.1 | 11.9 | 11.5 | startup | extracted |
 | start-up, second integrator CM, worse clock timing (us) | at most 20 | 11.5 | 13.2 | 10.9 | startup | extracted |
 | start-up, final CM error, first and second integrator (mV) | at most 50 | 8.4, 3.2 | 8.6, 5.8 | 9.3, 3.0 | startup | extracted |
 | overload recovery (% FS) | at most 2 | 0 | 0 | 0 | overload | extracted |
-| input-referred noise, 20 Hz to 20 kHz (uVrms) | at most 40 | 25.3 | 25.0 | 26.4 | noise | extracted, .noise estimate |
+| input-referred noise, 20 Hz to 20 kHz (uVrms) | at most 40 | 25.3 | 24.9 | 26.3 | noise | extracted, .noise estimate |
 | assistant HD3 at half scale, first-stage current (dBc) | at most -61 | -70.4 | -75.3 | -73.2 | assist_sweep | schematic |
 | assistant HD3 at half scale, output current (dBc) | at most -61 | -73.7 | -83.2 | -75.0 | assist_sweep | schematic |
 | assistant slope at full scale against zero input | at least 0.5 | 1.00 | 1.00 | 1.00 | assist_sweep | schematic |
