@@ -67,18 +67,14 @@ def read_params(path):
 
 
 def run(binary, params, clocks, out, **stimulus):
-    """+1/-1 bitstream of `clocks` clocks; dc, amplitude and over in V differential."""
+    """+1/-1 bitstream of `clocks` clocks; dc and amplitude in V differential."""
     return run_counted(binary, params, clocks, out, **stimulus)[0]
 
 
-def run_counted(binary, params, clocks, out, dc=0.0, amplitude=0.0, tone_hz=1e3, over=0.0,
-                over_clocks=0, peaks=None, trace=None):
+def run_counted(binary, params, clocks, out, dc=0.0, amplitude=0.0, tone_hz=1e3, trace=None):
     """The bitstream and the number of clocks in which the overload detector tripped."""
     command = [str(binary), f"+params={params}", f"+clocks={clocks}", f"+out={out}",
-               f"+dc={dc!r}", f"+amp={amplitude!r}", f"+hz={tone_hz!r}",
-               f"+over={over!r}", f"+over_clocks={over_clocks}"]
-    if peaks is not None:
-        command.append(f"+peaks={peaks}")
+               f"+dc={dc!r}", f"+amp={amplitude!r}", f"+hz={tone_hz!r}"]
     if trace is not None:
         command.append(f"+trace={trace}")
     result = subprocess.run(command, capture_output=True, text=True)

@@ -7,8 +7,6 @@ module yermod_model #(
     input  real  vin_amp,     // V peak differential
     input  real  vin_hz,
     output logic dout,        // 1 while the DAC feeds back -full scale
-    output real  v1_peak,     // largest |v1| and |vg| in the last clock
-    output real  vg_peak,
     output logic tripped      // the detector reset the integrators in the last clock
 );
     // PARAMETERS, READ FROM +params=FILE
@@ -143,8 +141,6 @@ module yermod_model #(
         clocks = 0;
         random_state = 64'h9e3779b97f4a7c15 ^ 64'(longint'(seed));
         has_spare = 1'b0;
-        v1_peak = 0.0;
-        vg_peak = 0.0;
         tripped = 1'b0;
         trace_fd = 0;
         if ($value$plusargs("trace=%s", trace_path)) begin
@@ -160,13 +156,15 @@ module yermod_model #(
     task automatic integrate(input real start_s, input int count, input real dac_old,
                              input real dac_new, input int reset_step);
         real step, time_s, vin, dac, noise_rms, weight;
-        real a0, a2, wu, w2, leak, settle, drive, target, vg_mean, assist;
+        real a0, a2, wu, leak, settle, follow, drive, target, vg_mean, assist;
 
         step = 1.0 / (fclk_hz * STEPS);
         a0 = 10.0 ** (a0_db / 20.0);
         a2 = 10.0 ** (ota2_a0_db / 20.0);
         wu = 6.283185307179586 * ugf_hz;
-        w2 = 6.283185307179586 * ota2_ugf_hz;
+        leak = wu + 2.0 / t1_s + 1.0 / tg_s;
+        settle = $exp(-leak * step);
+        follow = 1.0 - $exp(-6.283185307179586 * ota2_ugf_hz * step);
         noise_rms = noise_v_rthz * $sqrt(0.5 / step);
         if (delay_s > step)
             $fatal(1, "yermod_model: the DAC delay must be shorter than a step");
@@ -192,9 +190,7 @@ module yermod_model #(
                 assist = ((1.0 + assist_error) * (vin + assist_cubic * vin * vin * vin)
                           + (1.0 + assist_dac_error) * dac) / t1_s;
                 drive = (vin + offset_v + noise_rms * gauss() + dac) / t1_s - v2 / tg_s;
-                leak = wu + 2.0 / t1_s + 1.0 / tg_s;
                 target = (drive - assist - wu * (opamp_cubic * vg * vg * vg - v1 / a0)) / leak;
-                settle = $exp(-leak * step);
                 vg_mean = target + (vg - target) * (1.0 - settle) / (leak * step);
                 q = q + step * (drive - vg_mean * (2.0 / t1_s + 1.0 / tg_s));
                 vg = target + (vg - target) * settle;
@@ -207,14 +203,12 @@ module yermod_model #(
 
                 // second integrator: C2 through R2, the direct Rz path through the OTA's bandwidth
                 x2 = x2 + step * (v1 - x2 / a2) / t2_s;
-                lag = lag + (v1 - lag) * (1.0 - $exp(-w2 * step));
+                lag = lag + (v1 - lag) * follow;
                 v2 = clip(x2 + rz_ratio * lag, v2_range_v);
             end
 
             if (trace_fd != 0)
                 $fwrite(trace_fd, "%g %g %g %g\n", time_s + 0.5 * step, v1, vg, v2);
-            if ((v1 > v1_peak) || (-v1 > v1_peak)) v1_peak = (v1 > 0.0) ? v1 : -v1;
-            if ((vg > vg_peak) || (-vg > vg_peak)) vg_peak = (vg > 0.0) ? vg : -vg;
         end
     endtask
 
@@ -236,8 +230,6 @@ module yermod_model #(
         dac_new = decision ? -full_scale_v : full_scale_v;
         trip = (v1 > detector_v) || (v1 < -detector_v);
         tripped = trip;
-        v1_peak = 0.0;
-        vg_peak = 0.0;
         integrate((real'(clocks) + 0.5) * period, STEPS, dac_old, dac_new,
                   trip ? $rtoi(reset_from * STEPS) : STEPS);
         clocks = clocks + 1;

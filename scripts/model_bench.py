@@ -166,9 +166,7 @@ def cubic_fit(path, span):
     inside = np.abs(columns["vd"]) <= span
     if np.count_nonzero(inside) < 20:
         raise CharacterisationError(f"{path}: too few points within +-{span} V")
-    grid, current = columns["vd"][inside], columns["stage1"][inside]
-    basis = np.column_stack([np.ones_like(grid), grid, grid**3, grid**5])
-    constant, linear, cubic, _ = np.linalg.lstsq(basis, current, rcond=None)[0]
+    linear, cubic, _ = assistant.odd_fit(columns["vd"][inside], columns["stage1"][inside])
     if linear == 0:
         raise CharacterisationError(f"{path}: flat transfer")
     return cubic / linear, linear
@@ -181,9 +179,9 @@ def noise_density(input_uvrms):
 
 def parameters(corner, fclk, vrefp, vcmi, int1, int2, loop1, loop2, opamp, assist, noise,
                quantizer):
-    a0 = 10 ** (need(loop1, "dc_gain_db", "loop_int1") / 20)
+    a0_db = need(loop1, "dc_gain_db", "loop_int1")
     ugf = need(loop1, "ugf_hz", "loop_int1")
-    terms = integrator_terms(int1, ugf, a0)
+    terms = integrator_terms(int1, ugf, 10 ** (a0_db / 20))
     second = second_integrator_terms(int2)
     rc = terms["t1_s"] / R1_C1
     if corner not in CORNERS:
@@ -198,7 +196,7 @@ def parameters(corner, fclk, vrefp, vcmi, int1, int2, loop1, loop2, opamp, assis
         "t2_s": second["t2_s"],
         "rz_ratio": second["rz_ratio"],
         "ugf_hz": ugf,
-        "a0_db": need(loop1, "dc_gain_db", "loop_int1"),
+        "a0_db": a0_db,
         "opamp_cubic": opamp,
         "assist_error": terms["assist_error"],
         "assist_dac_error": terms["assist_dac_error"],
