@@ -5,7 +5,7 @@ CROSSINGS := loop_int1 loop_int2 noise assist_sweep quantizer bias vg_swing dc_t
 
 MODEL_CORNERS := tt ss_cold ff_hot
 
-.PHONY: main test layout extracted layout-plot loop overload tone bench signoff crossings clean \
+.PHONY: main test layout extracted layout-plot loop overload tone-spread tone bench signoff crossings clean \
 	model-params model-sweep model-plots sinc3 flow
 
 # model spectrum at typical, in seconds
@@ -36,10 +36,15 @@ loop:
 overload:
 	$(PYTHON) -m model.loop --overload > model/overload_result.md
 
+# start-to-start spread of the transistor tone bench's records, on the ideal loop
+tone-spread:
+	$(PYTHON) -m model.loop --tone-spread > model/tone_spread_result.md
+
 # whole modulator at one corner, with its spectrum
 tone: extracted
 	signoff sim $(CONFIG) tone --corner $(CORNER)
-	$(PYTHON) -m scripts.plot_spectrum build/signoff/yermod.sim.tone/spec/tone/$(CORNER) doc/tone_spectrum_$(CORNER).png
+	$(PYTHON) -m scripts.plot_spectrum build/signoff/yermod.sim.tone/spec/tone/$(CORNER) doc/tone_spectrum_$(CORNER).png \
+		--title "Transistors at $(CORNER),"
 
 # each corner's model parameters from the model bench, committed in model/params
 model-params: extracted

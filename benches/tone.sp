@@ -1,8 +1,10 @@
-Yermod -6 dBFS tone, whole modulator
+Yermod -6 dBFS tone, whole modulator, one record
 
-* bin 3 of a 4096-clock record, 1.875 kHz at 2.56 MHz
-.param vin_dc=0 vin_amp=0.45 ftone={3*fclk/4096}
+* bin 3 of a 2048-clock record, 3.75 kHz at 2.56 MHz. scripts/tone_bench.py runs this deck twice
+* at once, at tone_phase 0 and 90 degrees, and averages the two records' spectra.
+.param vin_dc=0 vin_amp=0.45 ftone={3*fclk/2048}
 .include whole_modulator.inc
+.param tone_phase=0
 
 .control
 set num_threads=1
@@ -10,7 +12,7 @@ set wr_singlescale
 set wr_vecnames
 save dout xdut.out1p xdut.out1n xdut.out2p xdut.out2n
 let tstep = tper / 16
-let tstop = (0.5 + 64 + 4096 + 0.75) * tper
+let tstop = (0.5 + 64 + 2048 + 0.75) * tper
 tran $&tstep $&tstop
 
 * PEAK INTEGRATOR OUTPUTS AFTER SETTLING

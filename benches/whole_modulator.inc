@@ -3,7 +3,8 @@
 * rises first at tper/2, and every transient starts with both integrators, both virtual grounds
 * and the comparator input at 0.9 V, with the flip-flop holding D = 1 and the overload latches
 * clear. A deck that overloads the input sets vin_over (V differential, added to vin_dc) and
-* over_clocks after the include.
+* over_clocks after the include, and one that starts its tone elsewhere than at zero sets
+* tone_phase (degrees) after it.
 .include ../circuits/yermod.spice
 
 * With the default reltol of 1e-3 the StrongARM decides inputs of up to 5 mV wrongly, which
@@ -27,9 +28,9 @@ VCLK clk_source 0 pulse(0 {vdd} {tper/2} 1n 1n {tper/2-1n} {tper})
 RCLK clk_source clk 50
 
 * INPUT
-.param vin_over=0 over_clocks=0
-VINP inp_tone 0 sin({vcmi+vin_dc/2} {vin_amp/2} {ftone})
-VINN inn_tone 0 sin({vcmi-vin_dc/2} {-vin_amp/2} {ftone})
+.param vin_over=0 over_clocks=0 tone_phase=0
+VINP inp_tone 0 sin({vcmi+vin_dc/2} {vin_amp/2} {ftone} 0 0 {tone_phase})
+VINN inn_tone 0 sin({vcmi-vin_dc/2} {-vin_amp/2} {ftone} 0 0 {tone_phase})
 VOVERP inp_source inp_tone pwl(0 {vin_over/2} {(0.5+over_clocks)*tper} {vin_over/2} {(0.5+over_clocks)*tper+1n} 0)
 VOVERN inn_source inn_tone pwl(0 {-vin_over/2} {(0.5+over_clocks)*tper} {-vin_over/2} {(0.5+over_clocks)*tper+1n} 0)
 RINP inp_source vinp 100

@@ -337,6 +337,48 @@ transistor DC transfer), the flow (5 minutes) and the decimator bench ran beside
 faults then took 31 minutes, most of it the ``assistant_drive_swapped`` fault, which reruns
 vg_swing's 15 samples two at a time, and the model bench at ss_cold for ``rz_half_length``.
 
+Tone bench over CI's two-hour limit
+   CI runs ``.ci/run`` for at most two hours, and the run above (151 minutes here, with the spec
+   check at 108 minutes on CI's machine) was stopped during the faults. The tone bench alone set
+   the spec check's length: one 4160-clock transient on one core, at 1.65 s a clock under the
+   load of the other benches, while everything else had finished by 49 minutes.
+
+   First attempt, a looser truncation-error tolerance. A 160-clock run of the tone input at tt
+   took 246 s with the rig's settings (8 runs sharing the machine) and 152, 123 and 101 s with
+   ``trtol`` at 30, 50 and 100 against the default 7. The comparator then decided the wrong way:
+   with ``trtol=30`` inputs of +2.1, +3.7 and +2.4 mV came out negative from the second clock on
+   at ss_cold, and with ``trtol=50`` a -19 mV input came out positive in the first clock. The
+   time-step control is what keeps the StrongARM's regeneration right, so it stays at its
+   default.
+
+   Where the time goes (128-clock run of the tone input at tt, ``rusage all``): 1842 equations,
+   171 accepted time points a clock and a third as many rejected; of those accepted after
+   settling, about 100 fall in the 2.5 ns after the two clock edges, where the comparator, its
+   buffers, the flip-flop and the DAC switch, and 127 in the 10 ns after them. Device evaluation
+   takes 59% of the time and the matrix factor 22%.
+
+   Fix: the tone bench is now ``scripts/tone_bench.py``, a command bench that runs
+   ``benches/tone.sp`` twice at once, as two ngspice processes, with the tone on bin 3 of a
+   2048-clock record (3.75 kHz) starting at 0 and at 90 degrees, 64 clocks to settle each, and
+   averages the two Hann spectra before it reads SNDR and HD3. HD2 (7.5 kHz) and HD3 (11.25 kHz)
+   stay in the band. On the ideal loop (``make tone-spread``, ``model/tone_spread_result.md``, 200
+   starts) the averaged pair spreads from start to start as one 4096-clock record does (standard
+   deviation 1.49 against 1.48 dB; one 2048-clock record alone, 2.24 dB) and reads 0.9 dB higher
+   on average, because its noise sum starts above the signal bins at 6.25 kHz instead of
+   3.1 kHz, where the shaped noise is small. Its 2.5% point is 72.5 dB against 71.7 dB. The 68 dB
+   row keeps its margin of more than three standard deviations.
+
+   The new bench at tt (``signoff sim signoff/yermod.toml tone --corner tt``, extracted first
+   integrator, nothing else running) read 74.29 dB SNDR and -96.4 dBc HD3 in 59 minutes, where
+   the 4096-clock record had read 71.6 dB and -80.2 dBc in the fresh-clone run of ``.ci/run``
+   above. The larger of the two records' peaks was 0.309 V for v1 and 0.087 V for v2. With the
+   two records side by side, a clock cost 1.68 s, as much as the single record's had cost beside
+   seven other benches, so the spec check can now be no shorter than the rest of its benches:
+   about 21000 s of simulation on 8 cores besides the tone's 7000 s.
+
+   ``.ci/run`` also runs ``signoff/first_integrator.toml`` beside the whole modulator's sign-off
+   instead of before it, and prints its report after.
+
 Model
 -----
 

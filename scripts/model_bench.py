@@ -4,9 +4,6 @@ it with the transistor DC transfer."""
 import argparse
 import math
 import os
-import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,14 +11,10 @@ import numpy as np
 
 from model import run as model_run
 from model.loop import CORNERS
-from scripts import assistant, post, waveform
+from scripts import assistant, decks, post, waveform
 
-ROOT = Path(__file__).resolve().parent.parent
-BENCHES = ROOT / "benches"
-CELLS = ("first_integrator", "second_integrator", "quantizer", "feedback_dac", "bias",
-         "overload_detector")
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+BENCHES = decks.BENCHES
+CELLS = decks.CELLS
 
 # NOMINAL LOOP
 # Rg C1 keeps its ratio to R1 C1 at every corner, as both are res_high_po and cap_mim_m3_1.
@@ -35,78 +28,16 @@ BAND = (20.0, 20e3)
 NOISE_SEED = 1      # the model's noise sequence
 
 
-class CharacterisationError(RuntimeError):
-    pass
-
-
-# DECKS
-def assemble(deck, header, netlist, out):
-    """The deck with the corner's header and the sign-off netlist in place of the listed cells."""
-    lines = Path(deck).read_text().splitlines()
-    body = [lines[0], f".include {header}", f".include {netlist}"]
-    body += _resolved(lines[1:], Path(deck).parent)
-    Path(out).write_text("\n".join(body) + "\n")
-
-
-def _resolved(lines, folder):
-    result = []
-    for line in lines:
-        match = INCLUDE.match(line)
-        if not match:
-            result.append(line)
-            continue
-        path = (folder / match.group(1)).resolve()
-        if path.parent == ROOT / "circuits" and path.stem in CELLS:
-            continue
-        if path.suffix == ".inc":
-            result += _resolved(path.read_text().splitlines(), path.parent)
-        else:
-            result.append(f".include {path}")
-    return result
-
-
-def spiceinit(folder):
-    """The sign-off's own .spiceinit, which sits in the spice folder of its run."""
-    for parent in Path(folder).resolve().parents:
-        candidate = parent / "spice" / ".spiceinit"
-        if candidate.exists():
-            return candidate
-    raise CharacterisationError(f"no sign-off .spiceinit above {folder}")
+CharacterisationError = decks.DeckError
+assemble = decks.assemble
+printed_figures = decks.printed_figures
+need = decks.need
 
 
 def simulate(name, folder, header, netlist, init):
     """Run one bench deck in its own folder; its printed figures, and the folder."""
-    work = Path(folder) / name
-    work.mkdir(parents=True, exist_ok=True)
-    shutil.copy(init, work / ".spiceinit")
-    assemble(BENCHES / f"{name}.sp", header, netlist, work / f"{name}.sp")
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, capture_output=True,
-                            text=True)
-    (work / "ngspice.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise CharacterisationError(f"{name}: ngspice exited with {result.returncode}")
-    return printed_figures(result.stdout, name), work
-
-
-def printed_figures(text, deck):
-    """Every 'name = number' line of a deck's output; a line the deck marks as an error fails."""
-    figures = {}
-    for line in text.splitlines():
-        if line.startswith("ERROR"):
-            raise CharacterisationError(f"{deck}: {line}")
-        match = FIGURE.match(line)
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                continue
-    return figures
-
-
-def need(figures, name, deck):
-    if name not in figures or not math.isfinite(figures[name]):
-        raise CharacterisationError(f"{deck}: no figure {name}")
-    return figures[name]
+    deck = decks.prepare(BENCHES / f"{name}.sp", Path(folder) / name, header, netlist, init)
+    return decks.run_together([deck])[0], deck.parent
 
 
 # PARAMETER EXTRACTION
@@ -226,7 +157,7 @@ def characterise(folder, corner):
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise CharacterisationError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    init = spiceinit(folder)
+    init = decks.spiceinit(folder)
     fclk = post.corner_value("fclk")
     vrefp = post.corner_value("vrefp")
     vcmi = post.corner_value("vcmi")

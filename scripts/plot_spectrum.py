@@ -10,10 +10,10 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from scripts import post, spectrum
+from scripts import spectrum, tone_bench
 
 
-def plot_record(bits, clocks, fclk, png, title, signal_bin=None):
+def plot_record(bits, clocks, fclk, png, title, signal_bin=None, averaged=1):
     power = spectrum.power_spectrum(bits, clocks)
     frequency = np.arange(power.size) * fclk / clocks
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
@@ -24,7 +24,8 @@ def plot_record(bits, clocks, fclk, png, title, signal_bin=None):
     axes.set_ylabel("power (dBFS)")
     axes.set_ylim(-160 if clocks > 8192 else -140, 0)
     axes.grid(True, which="both", linewidth=0.3)
-    axes.set_title(f"{title}, {clocks} clocks, Hann")
+    records = f"{averaged} records of {clocks} clocks averaged" if averaged > 1 else f"{clocks} clocks"
+    axes.set_title(f"{title}, {records}, Hann", fontsize=9)
     figure.tight_layout()
     figure.savefig(png)
     plt.close(figure)
@@ -32,17 +33,17 @@ def plot_record(bits, clocks, fclk, png, title, signal_bin=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", help="run folder holding tone.dat")
+    parser.add_argument("folder", help="the tone bench's run folder, holding one folder a record")
     parser.add_argument("png")
     parser.add_argument("--fclk", type=float, default=2.56e6)
     parser.add_argument("--vdd", type=float, default=1.8)
     parser.add_argument("--title", default="")
     args = parser.parse_args(argv)
 
-    bits = post.decisions(Path(args.folder) / "tone.dat", post.TONE_SETTLE, post.TONE_CLOCKS, args.fclk, args.vdd)
-    sndr = spectrum.sndr_db(bits, post.TONE_CLOCKS, args.fclk, post.TONE_BIN)
-    plot_record(bits, post.TONE_CLOCKS, args.fclk, args.png,
-                f"{args.title} SNDR {sndr:.1f} dB in 20 kHz".strip())
+    records = tone_bench.read_records(Path(args.folder), args.fclk, args.vdd)
+    sndr = spectrum.sndr_db(records, tone_bench.CLOCKS, args.fclk, tone_bench.SIGNAL_BIN)
+    plot_record(records, tone_bench.CLOCKS, args.fclk, args.png,
+                f"{args.title} SNDR {sndr:.1f} dB in 20 kHz".strip(), averaged=len(records))
     print(f"sndr_db = {sndr:.2f}")
     return 0
 

@@ -7,11 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from scripts import assistant, spectrum, waveform
+from scripts import assistant, waveform
 
-TONE_SETTLE = 64
-TONE_CLOCKS = 4096
-TONE_BIN = 3
 DC_SETTLE = 32
 DC_CLOCKS = 256
 SWING_SETTLE = 32
@@ -57,14 +54,6 @@ def decisions(path, settle, clocks, fclk=None, vdd=None):
     first_edge = (FIRST_EDGE + settle) * period
     instants = waveform.clock_instants(first_edge, period, clocks)
     return waveform.bitstream(columns["time"], columns["dout"], vdd, instants)
-
-
-def tone(folder):
-    bits = decisions(folder / "tone.dat", TONE_SETTLE, TONE_CLOCKS)
-    rate = corner_value("fclk")
-    return {"sndr_db": spectrum.sndr_db(bits, TONE_CLOCKS, rate, TONE_BIN),
-            "hd3_dbc": spectrum.harmonic_dbc(bits, TONE_CLOCKS, TONE_BIN),
-            "mean": float(bits.mean())}
 
 
 def dc_transfer(folder):
@@ -139,7 +128,7 @@ def assist_sweep(folder):
     return assistant.figures(folder / "assist.dat")
 
 
-BENCHES = {"tone": tone, "dc_transfer": dc_transfer, "vg_swing": vg_swing, "startup": startup,
+BENCHES = {"dc_transfer": dc_transfer, "vg_swing": vg_swing, "startup": startup,
            "overload": overload, "assist_sweep": assist_sweep,
            "int1_alone": int1_alone}
 
@@ -161,7 +150,7 @@ def main(argv=None):
             print(f"{name} = {value:.6g}")
         print(f"error: {args.bench}: {error}", file=sys.stderr)
         return 1
-    except (BenchError, waveform.WaveformError, spectrum.SpectrumError) as error:
+    except (BenchError, waveform.WaveformError) as error:
         print(f"error: {args.bench}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

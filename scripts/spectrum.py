@@ -10,23 +10,30 @@ class SpectrumError(ValueError):
     pass
 
 
-def _checked_record(samples, length):
-    record = np.asarray(samples, dtype=float)
-    if record.ndim != 1:
-        raise SpectrumError(f"record must be one-dimensional, got shape {record.shape}")
-    if record.size != length:
-        raise SpectrumError(f"record has {record.size} samples, expected {length}")
-    if not np.all(np.isfinite(record)):
+def _checked_records(samples, length):
+    try:
+        records = np.asarray(samples, dtype=float)
+    except ValueError as error:
+        raise SpectrumError(f"records of unequal length or not numbers: {error}") from error
+    if records.ndim not in (1, 2) or records.size == 0:
+        raise SpectrumError(f"a record, or a list of records, is needed, got shape {records.shape}")
+    if records.shape[-1] != length:
+        raise SpectrumError(f"record has {records.shape[-1]} samples, expected {length}")
+    if not np.all(np.isfinite(records)):
         raise SpectrumError("record holds a value that is not finite")
-    return record
+    return records
 
 
 def power_spectrum(samples, length):
-    """One-sided Hann-windowed power spectrum; the bins of a sine of amplitude A sum to A^2 / 2."""
-    record = _checked_record(samples, length)
+    """One-sided Hann-windowed power spectrum; the bins of a sine of amplitude A sum to A^2 / 2.
+
+    `samples` is one record, or several records of `length` each, whose spectra are averaged.
+    """
+    records = _checked_records(samples, length)
     window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(length) / length)  # periodic Hann
-    spectrum = np.fft.rfft(record * window)
-    return np.abs(spectrum) ** 2 / (np.sum(window ** 2) * length / 2.0)
+    spectrum = np.fft.rfft(records * window, axis=-1)
+    power = np.abs(spectrum) ** 2 / (np.sum(window ** 2) * length / 2.0)
+    return power if power.ndim == 1 else power.mean(axis=0)
 
 
 def band_bins(length, rate, band_hz):

@@ -58,18 +58,6 @@ def test_overload_catches_half_gain_and_swapped_sign(tmp_path, corner):
     assert post.overload(tmp_path)["error_pct"] == pytest.approx(100.0)
 
 
-def test_tone_matches_spectrum_of_its_window(tmp_path, corner):
-    length = post.TONE_CLOCKS
-    n = np.arange(length)
-    generator = np.random.default_rng(7)
-    analog = 0.5 * np.sin(2 * np.pi * post.TONE_BIN * n / length) + generator.uniform(-1, 1, length)
-    bits = np.where(analog >= 0, 1.0, -1.0)
-    write_dout(tmp_path / "tone.dat", [1] * post.TONE_SETTLE + list(bits) + [1] * 4)
-    figures = post.tone(tmp_path)
-    expected = post.spectrum.sndr_db(bits, length, 2.56e6, post.TONE_BIN)
-    assert figures["sndr_db"] == pytest.approx(expected, abs=1e-9)
-
-
 def test_vg_swing_window(tmp_path, corner):
     time = np.linspace(0, (post.FIRST_EDGE + post.SWING_SETTLE + post.SWING_CLOCKS + 1) * PERIOD, 20001)
     difference = np.zeros_like(time)
@@ -135,7 +123,7 @@ def test_garbled_corner_fails(tmp_path, monkeypatch, capsys):
 
 def test_no_folder_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    assert post.main(["tone"]) == 2
+    assert post.main(["dc_transfer"]) == 2
 
 
 def test_startup_unsettled_side_fails_but_prints_the_other(tmp_path, corner, capsys):

@@ -68,8 +68,28 @@ def test_garbled_record_fails():
     record[100] = np.nan
     with pytest.raises(SpectrumError, match="not finite"):
         sndr_db(record, LENGTH, RATE, 3)
-    with pytest.raises(SpectrumError, match="one-dimensional"):
-        sndr_db(record.reshape(2, -1), LENGTH, RATE, 3)
+    with pytest.raises(SpectrumError, match="2048 samples"):
+        sndr_db(tone(0.5, 3).reshape(2, -1), LENGTH, RATE, 3)
+    with pytest.raises(SpectrumError, match="list of records"):
+        sndr_db(tone(0.5, 3).reshape(1, 2, -1), LENGTH, RATE, 3)
+
+
+def test_averaged_records_share_their_noise():
+    first = tone(0.5, 3) + tone(0.5e-3, 11)
+    second = tone(0.5, 3, phase=1.1) + tone(1e-3, 11)
+    # signal 0.125 in both, spur power (1.25e-7 + 5e-7) / 2 on average
+    assert sndr_db([first, second], LENGTH, RATE, 3) == pytest.approx(56.02, abs=0.01)
+    assert sndr_db([second, first], LENGTH, RATE, 3) == pytest.approx(56.02, abs=0.01)
+    assert sndr_db([first, first], LENGTH, RATE, 3) == pytest.approx(60.0, abs=0.01)
+    assert harmonic_dbc([tone(0.5, 3) + tone(5e-3, 9), tone(0.5, 3)], LENGTH, 3) == pytest.approx(
+        -40.0 - 10 * np.log10(2), abs=0.01)
+
+
+def test_averaged_records_of_unequal_length_fail():
+    with pytest.raises(SpectrumError, match="unequal length"):
+        sndr_db([tone(0.5, 3), tone(0.5, 3)[:-1]], LENGTH, RATE, 3)
+    with pytest.raises(SpectrumError, match="not finite"):
+        sndr_db([tone(0.5, 3), np.full(LENGTH, np.inf)], LENGTH, RATE, 3)
 
 
 def test_signal_outside_band_fails():

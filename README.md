@@ -39,7 +39,7 @@ devices are silent in transient.
 | row | limit | tt | ss_cold | ff_hot | bench | netlist |
 |---|---|---|---|---|---|---|
 | supply current (uA) | at most 89 | 71.8 | | | supply | extracted |
-| tone SNDR, -6 dBFS, 4096 clocks (dB) | at least 68 | 71.6 | | | tone | extracted |
+| tone SNDR, -6 dBFS, two 2048-clock records averaged (dB) | at least 68 | 74.3 | | | tone | extracted |
 | DC transfer error at +half scale (% FS) | at most 2 | 0 | 0 | 0 | dc_transfer | extracted |
 | DC transfer error at -half scale (% FS) | at most 2 | 0 | 0 | 0 | dc_transfer | extracted |
 | virtual-ground swing (mV), 5 mismatch samples | at most 25 | 5.8 to 7.9 | 6.3 to 11.2 | 11.7 to 18.5 | vg_swing | extracted |
@@ -66,7 +66,7 @@ devices are silent in transient.
 
 The first integrator is drawn with no DRC error in Magic's full rules and the kit's KLayout deck
 and an LVS match, in 90305 um2 with 4935 fF of extracted wiring capacitance. The tone row is
-judged on a 4096-clock record, so the specification's 72 dB is judged on the model, whose
+judged on two 2048-clock records, so the specification's 72 dB is judged on the model, whose
 parameters come from block simulations at each corner (`model/params`, `make model-params`).
 SNDR against level is recorded in `model/sweep_result.md` (`make model-sweep`). What is not met
 is listed in `signoff/pending`, which CI prints.
@@ -104,7 +104,8 @@ and benches, the flow's report parsers, the ideal-loop script and the finger mer
 `make extracted` draws the first integrator into `build/first_integrator.gds` and writes its
 extracted netlist with the parallel fingers merged (`build/first_integrator_merged.spice`), which
 the long transients of `signoff/yermod.toml` simulate. `make tone` runs the transistor spectrum
-at typical (about 110 minutes on one core) and writes `doc/tone_spectrum_tt.png`.
+at typical (two records side by side, about 60 minutes on two cores) and writes
+`doc/tone_spectrum_tt.png`; `make tone-spread` reprints the spread of that figure on the ideal loop.
 `make bench BENCH=vg_swing CORNER=ss_cold` runs one bench at one corner. The model's long runs are
 make targets whose results are committed: `make model-params` runs the model bench at each corner
 and copies its parameters into `model/params/`, `make model-sweep` writes SNDR against level into
@@ -121,7 +122,7 @@ whole sign-off of both configurations (CI does this too).
 | `circuits/` | one subcircuit file a block (`first_integrator`, `second_integrator`, `quantizer`, `feedback_dac`, `bias`, `overload_detector`) and the top cell `yermod`; `first_integrator_core` holds the first integrator with its loops open for the loop-gain bench |
 | `layout/` | the klayout.db script that draws the first integrator, and its picture |
 | `benches/` | ngspice testbenches, one a figure group, the model's block decks, and the decimator's SystemVerilog testbenches; `whole_modulator.inc` holds the sources shared by the transient benches |
-| `scripts/` | measurement code (spectrum, bitstream, swing, settling and assistant linearity figures read from the benches' waveforms), the model bench, the decimator bench, the flow script and the finger merge of the extracted netlist |
+| `scripts/` | measurement code (spectrum, bitstream, swing, settling and assistant linearity figures read from the benches' waveforms), the tone bench and the model bench with the deck runner they share, the decimator bench, the flow script and the finger merge of the extracted netlist |
 | `model/` | the real-number SystemVerilog model with its testbench, runner, level sweep and plots, each corner's parameters from the model bench, and the ideal continuous-time loop with its recorded results |
 | `rtl/` | the sinc3 decimator |
 | `flow/` | the decimator's OpenROAD flow settings and constraints |
