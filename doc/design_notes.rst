@@ -325,7 +325,7 @@ plain ``reltol=1e-4``, because the rule was not run on it.
 Even so, the whole of ``.ci/run`` on a fresh clone took 124 minutes of wall time on 8 cores, far
 above the 30 minutes aimed at. The sign-off of ``signoff/yermod.toml`` spent 111 minutes in its
 spec check, almost all of it the 4160-clock tone bench on the extracted first integrator, and
-``signoff/first_integrator.toml`` took about 6 minutes. The tone bench's ``minutes`` is 180. A
+``signoff/first_integrator.toml`` took about 6 minutes. The tone bench's ``minutes`` was set to 180. A
 shorter record is not used, because the plan (*Yermod architecture*, section CPU) gives a spread
 of 2.2 dB for a 2048-clock record of the ideal loop, which would leave the 68 dB row too little
 margin.
@@ -343,15 +343,19 @@ Tone bench over CI's two-hour limit
    the spec check's length: one 4160-clock transient on one core, at 1.65 s a clock under the
    load of the other benches, while everything else had finished by 49 minutes.
 
-   First attempt, a looser truncation-error tolerance. A 160-clock run of the tone input at tt
-   took 246 s with the rig's settings (8 runs sharing the machine) and 152, 123 and 101 s with
+   First attempt, a looser truncation-error tolerance. These runs, and the profile below, used
+   the tone deck that signoff had assembled at tt in that CI run (at ss_cold with the header and
+   cells of its dc_transfer run there), cut to 160 clocks
+   with ``.options trtol=N`` added, run by ``ngspice -b``; the copies were not kept. At tt a run
+   took 246 s with the rig's settings (ten runs sharing the 8 cores) and 152, 123 and 101 s with
    ``trtol`` at 30, 50 and 100 against the default 7. The comparator then decided the wrong way:
    with ``trtol=30`` inputs of +2.1, +3.7 and +2.4 mV came out negative from the second clock on
-   at ss_cold, and with ``trtol=50`` a -19 mV input came out positive in the first clock. The
+   at ss_cold, and with ``trtol=50`` a -19 mV input came out positive in the first clock, where
+   the rig's own settings decided each of them by the sign of the input. The
    time-step control is what keeps the StrongARM's regeneration right, so it stays at its
    default.
 
-   Where the time goes (128-clock run of the tone input at tt, ``rusage all``): 1842 equations,
+   Where the time goes (the same deck cut to 128 clocks at tt, with ``rusage all``): 1842 equations,
    171 accepted time points a clock and a third as many rejected; of those accepted after
    settling, about 100 fall in the 2.5 ns after the two clock edges, where the comparator, its
    buffers, the flip-flop and the DAC switch, and 127 in the 10 ns after them. Device evaluation
@@ -369,7 +373,7 @@ Tone bench over CI's two-hour limit
    row keeps its margin of more than three standard deviations.
 
    The new bench at tt (``signoff sim signoff/yermod.toml tone --corner tt``, extracted first
-   integrator, nothing else running) read 74.29 dB SNDR and -96.4 dBc HD3 in 59 minutes, where
+   integrator, beside a few short runs) read 74.29 dB SNDR and -96.4 dBc HD3 in 59 minutes, where
    the 4096-clock record had read 71.6 dB and -80.2 dBc in the fresh-clone run of ``.ci/run``
    above. The larger of the two records' peaks was 0.309 V for v1 and 0.087 V for v2. With the
    two records side by side, a clock cost 1.68 s, as much as the single record's had cost beside
@@ -378,6 +382,14 @@ Tone bench over CI's two-hour limit
 
    ``.ci/run`` also runs ``signoff/first_integrator.toml`` beside the whole modulator's sign-off
    instead of before it, and prints its report after.
+
+   With both changes, ``.ci/run`` on a fresh clone (empty HOME, ``CI=true``) took 109 minutes,
+   14:01 to 15:51 on 8 cores, exit 0, SIGNOFF PASS for both configurations. The spec check of
+   ``signoff/yermod.toml`` took 4590 s: its other benches had finished after 61 minutes and the
+   tone bench after 76, with the same 74.29 dB as the run above. The three faults took 1906 s, and
+   ``signoff/first_integrator.toml`` beside them all 693 s of spec check. That is inside CI's two
+   hours by 11 minutes on this machine, and still far above the 30 minutes aimed at; the next
+   saving has to come from the whole-modulator clock itself.
 
 Model
 -----
