@@ -386,8 +386,9 @@ Tone bench over CI's two-hour limit
    With both changes, ``.ci/run`` on a fresh clone (empty HOME, ``CI=true``) took 109 minutes,
    14:01 to 15:51 on 8 cores, exit 0, SIGNOFF PASS for both configurations. The spec check of
    ``signoff/yermod.toml`` took 4590 s: its other benches had finished after 61 minutes and the
-   tone bench after 76, with the same 74.29 dB as the run above. The three faults took 1906 s, and
-   ``signoff/first_integrator.toml`` beside them all 693 s of spec check. That is inside CI's two
+   tone bench after 76, with the same 74.29 dB as the run above. The three faults took 1906 s.
+   The sign-off of ``signoff/first_integrator.toml``, beside it from the start, spent 693 s in its
+   spec check (242 s when it ran alone). That is inside CI's two
    hours by 11 minutes on this machine, and still far above the 30 minutes aimed at; the next
    saving has to come from the whole-modulator clock itself.
 
