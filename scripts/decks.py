@@ -2,6 +2,7 @@
 the sign-off netlist, in its own folder, one ngspice process a deck."""
 
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -52,6 +53,15 @@ def _resolved(lines, folder):
         else:
             result.append(f".include {path}")
     return result
+
+
+def signoff_netlist():
+    """The corner's header and the sign-off netlist that signoff hands a command bench."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise DeckError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    return header, netlist
 
 
 def spiceinit(folder):

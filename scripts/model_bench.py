@@ -14,7 +14,6 @@ from model.loop import CORNERS
 from scripts import assistant, decks, post, waveform
 
 BENCHES = decks.BENCHES
-CELLS = decks.CELLS
 
 # NOMINAL LOOP
 # Rg C1 keeps its ratio to R1 C1 at every corner, as both are res_high_po and cap_mim_m3_1.
@@ -153,10 +152,7 @@ def quiet(params):
 
 # MAIN
 def characterise(folder, corner):
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise CharacterisationError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    header, netlist = decks.signoff_netlist()
     init = decks.spiceinit(folder)
     fclk = post.corner_value("fclk")
     vrefp = post.corner_value("vrefp")

@@ -35,16 +35,14 @@ def figures(records, fclk, peaks):
 
 
 def run(folder):
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise decks.DeckError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    header, netlist = decks.signoff_netlist()
     init = decks.spiceinit(folder)
     prepared = [decks.prepare(DECK, folder / name, header, netlist, init, {"tone_phase": phase})
                 for name, phase in RECORDS]
     peaks = decks.run_together(prepared)
-    records = [post.decisions(deck.parent / "tone.dat", SETTLE, CLOCKS) for deck in prepared]
-    return figures(records, post.corner_value("fclk"), peaks)
+    fclk = post.corner_value("fclk")
+    records = read_records(folder, fclk, post.corner_value("vdd"))
+    return figures(records, fclk, peaks)
 
 
 def read_records(folder, fclk, vdd):
