@@ -411,6 +411,50 @@ feeds the model's bitstream (DC levels, a -6 dBFS tone, full scale both ways, lo
 and zeros, and a seeded random stream) and compares every sample with a direct-form FIR of the
 same bits. It finds no difference, and the Icarus reset test finds no unknown output bit.
 
+The frequency response is that of sinc3 decimation by 32 at fs = 2.56 MHz,
+\|sin(32 pi f / fs) / (32 sin(pi f / fs))\|^3. Its passband droop reaches 2.73 dB at 20 kHz, and the
+block does not equalise it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - frequency (kHz)
+     - droop (dB)
+   * - 1
+     - 0.007
+   * - 5
+     - 0.167
+   * - 10
+     - 0.673
+   * - 15
+     - 1.523
+   * - 20
+     - 2.734
+
+We ran the model's -6 dBFS bitstream at tt through the RTL in Icarus and measured the 16-bit
+output at 80 kS/s over the 8192 samples that span the bitstream's 262144-clock record
+(``make decimated``, recorded with the droop table in ``model/decimated_result.md``). Both
+records are measured alike, with a coherent 1006 Hz tone, a Hann window and noise summed from
+20 Hz to 20 kHz, and the droop is not equalised.
+
+.. list-table::
+   :header-rows: 1
+
+   * - record
+     - rate
+     - SNDR (dB)
+   * - bitstream, 262144 clocks
+     - 2.56 MHz
+     - 72.21
+   * - sinc3 output, 8192 samples of 16 bits
+     - 80 kS/s
+     - 72.20
+
+The decimator loses 0.01 dB. Its droop lowers the shaped noise near the band edge, and the noise
+that aliases in from around 80 kHz adds about as much back. This is the single record that the
+main job draws, so it reads 0.07 dB above the model row of the performance table, which is the
+mean of four tones.
+
 The stock OpenROAD flow places and routes it on sky130hd (``scripts/flow.py``, ``make flow``)
 at 2.56 MHz with 773 cells on a 154.66 by 154.66 um die. Its routed design has no DRC or antenna
 violation, and with a 5% derate the worst setup and hold slacks are 300.2 and 0.51 ns at the

@@ -152,8 +152,10 @@ def main(argv=None):
               f"-6 dBFS at {TONE_BIN * FCLK / TONE_CLOCKS:.0f} Hz, {TONE_CLOCKS} clocks")
         if args.plot:
             from scripts.plot_spectrum import plot_record
+            Path(args.plot).parent.mkdir(parents=True, exist_ok=True)
             plot_record(record, TONE_CLOCKS, FCLK, args.plot,
                         f"Model at {Path(args.params).stem}, SNDR {sndr:.1f} dB")
+            print(f"spectrum written to {args.plot}")
         return 0
 
     try:

@@ -1,0 +1,168 @@
+"""SNDR of the model's -6 dBFS bitstream before and after the sinc3 RTL, and the sinc3 droop."""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from model import run as model_run
+from scripts import sinc3_bench, spectrum
+
+RATIO = 32
+OUTPUT_RATE = model_run.FCLK / RATIO
+OUTPUT_FULL_SCALE = 1 << 15
+OUTPUT_SAMPLES = model_run.TONE_CLOCKS // RATIO
+FIRST_SAMPLE = model_run.TONE_SETTLE // RATIO    # first output after the model's settling clocks
+LEVEL_DBFS = -6.0
+DROOP_HZ = (1e3, 5e3, 10e3, 15e3, 20e3)
+LEVEL_TOLERANCE_DB = 0.05
+RESULT = model_run.ROOT / "model" / "decimated_result.md"
+
+TRACE_ROW = re.compile(r"^(-?\d+) (-?\d+) (-?\d+) (-?\d+)$")
+
+
+class DecimatedError(RuntimeError):
+    pass
+
+
+# SINC3 RESPONSE
+def droop_db(frequency, rate=model_run.FCLK, ratio=RATIO):
+    """Loss of sinc3 decimation by `ratio` at `frequency` against DC, in dB."""
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.sinc(frequency * ratio / rate) / np.sinc(frequency / rate)
+    return 60.0 * np.log10(1.0 / np.abs(gain))
+
+
+# MEASUREMENT
+def tone_dbfs(samples, length, signal_bin):
+    power = spectrum.power_spectrum(samples, length)
+    signal = np.sum(power[signal_bin - spectrum.SIGNAL_HALF:signal_bin + spectrum.SIGNAL_HALF + 1])
+    if signal <= 0:
+        raise DecimatedError("no signal in the signal bins")
+    return 10.0 * np.log10(signal / 0.5)
+
+
+def decimated_sndr(samples, signal_bin=model_run.TONE_BIN):
+    return spectrum.sndr_db(samples, OUTPUT_SAMPLES, OUTPUT_RATE, signal_bin)
+
+
+def check_level(bitstream, decimated, signal_bin=model_run.TONE_BIN):
+    """Refuse a decimated tone whose level is not the bitstream's less the droop.
+
+    A wrong output scale shows here, where the SNDR alone would not move.
+    """
+    before = tone_dbfs(bitstream, model_run.TONE_CLOCKS, signal_bin)
+    after = tone_dbfs(decimated, OUTPUT_SAMPLES, signal_bin)
+    expected = before - float(droop_db(signal_bin * model_run.FCLK / model_run.TONE_CLOCKS))
+    if abs(after - expected) > LEVEL_TOLERANCE_DB:
+        raise DecimatedError(f"decimated tone at {after:.2f} dBFS, {expected:.2f} dBFS expected")
+    return before, after
+
+
+# RTL TRACE
+def read_trace(path, first=FIRST_SAMPLE, count=OUTPUT_SAMPLES):
+    """`count` samples from `first` on in the checker's trace, as fractions of full scale.
+
+    Each row holds the sample number, the raw FIR sum, the FIR's code and the RTL's dout.
+    """
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise DecimatedError(f"cannot read the trace: {error}") from error
+
+    outputs = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        match = TRACE_ROW.match(line.strip())
+        if match is None:
+            raise DecimatedError(f"{path}:{number}: expected four integers, got {line!r}")
+        sample, _, expected, dout = map(int, match.groups())
+        if sample in outputs:
+            raise DecimatedError(f"{path}:{number}: sample {sample} repeated")
+        if dout != expected:
+            raise DecimatedError(f"{path}:{number}: dout {dout} against {expected} from the FIR")
+        outputs[sample] = dout
+
+    wanted = range(first, first + count)
+    missing = sum(1 for sample in wanted if sample not in outputs)
+    if missing:
+        raise DecimatedError(f"{path}: {missing} of samples {first} to {first + count - 1} missing")
+    return np.array([outputs[sample] for sample in wanted], dtype=float) / OUTPUT_FULL_SCALE
+
+
+# RUN
+def run(params, build, folder):
+    """Bitstream record and decimated record of the -6 dBFS tone."""
+    folder.mkdir(parents=True, exist_ok=True)
+    binary = model_run.build(build)
+    amplitude = model_run.FULL_SCALE * 10 ** (LEVEL_DBFS / 20)
+    tone_hz = model_run.TONE_BIN * model_run.FCLK / model_run.TONE_CLOCKS
+    clocks = model_run.TONE_SETTLE + model_run.TONE_CLOCKS
+    bits_path = folder / "tone.bits"
+    bits = model_run.run(binary, params, clocks, bits_path, amplitude=amplitude, tone_hz=tone_hz)
+
+    images = sinc3_bench.build(folder)
+    trace = folder / "tone_trace.txt"
+    trace.unlink(missing_ok=True)
+    text = sinc3_bench.simulate(images["checker"], f"+bits={bits_path}", f"+trace={trace}")
+    figures = sinc3_bench.parse(text, sinc3_bench.CHECKER_FIGURES)
+    if figures["clocks"] != clocks:
+        raise DecimatedError(f"the checker read {figures['clocks']} clocks, {clocks} written")
+    if figures["failures"]:
+        raise DecimatedError(f"the sinc3 checker reports {figures['failures']} failures")
+    return bits[model_run.TONE_SETTLE:], read_trace(trace)
+
+
+def report(corner, bitstream, decimated):
+    before_dbfs, after_dbfs = check_level(bitstream, decimated)
+    before = spectrum.sndr_db(bitstream, model_run.TONE_CLOCKS, model_run.FCLK, model_run.TONE_BIN)
+    after = decimated_sndr(decimated)
+    tone_hz = model_run.TONE_BIN * model_run.FCLK / model_run.TONE_CLOCKS
+    lines = [
+        "Generated by `make decimated` (python3 -m scripts.decimated). Do not edit.",
+        "",
+        f"Model at {corner}, {LEVEL_DBFS:.0f} dBFS at {tone_hz:.0f} Hz, "
+        f"a {model_run.TONE_CLOCKS}-clock record after {model_run.TONE_SETTLE} settling clocks, "
+        "before and after the sinc3 RTL in Icarus.",
+        "SNDR from 20 Hz to 20 kHz, coherent tone, Hann, with the sinc3 droop not equalised.",
+        "",
+        "| record | rate | length | tone (dBFS) | SNDR (dB) |",
+        "|---|---|---|---|---|",
+        f"| bitstream | {model_run.FCLK / 1e6:.2f} MHz | {model_run.TONE_CLOCKS} clocks "
+        f"| {before_dbfs:.2f} | {before:.2f} |",
+        f"| sinc3 output, 16 bits | {OUTPUT_RATE / 1e3:.0f} kS/s | {OUTPUT_SAMPLES} samples "
+        f"| {after_dbfs:.2f} | {after:.2f} |",
+        "",
+        f"sinc3 droop, decimation by {RATIO} at {model_run.FCLK / 1e6:.2f} MHz",
+        "",
+        "| frequency (kHz) | droop (dB) |",
+        "|---|---|",
+    ]
+    lines += [f"| {frequency / 1e3:.0f} | {droop_db(frequency):.3f} |" for frequency in DROOP_HZ]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--params", type=Path, default=model_run.PARAMS / "tt.txt")
+    parser.add_argument("--build", type=Path, default=model_run.ROOT / "build" / "model")
+    parser.add_argument("--dir", type=Path, default=model_run.ROOT / "build" / "decimated")
+    parser.add_argument("--result", type=Path, default=RESULT)
+    args = parser.parse_args(argv)
+
+    try:
+        bitstream, decimated = run(args.params, args.build, args.dir.resolve())
+        text = report(args.params.stem, bitstream, decimated)
+    except (DecimatedError, model_run.ModelError, sinc3_bench.BenchError, spectrum.SpectrumError,
+            OSError) as error:
+        print(f"decimated: {error}", file=sys.stderr)
+        return 1
+    args.result.write_text(text)
+    print(text, end="")
+    print(f"written to {args.result}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
