@@ -6,11 +6,11 @@ CROSSINGS := loop_int1 loop_int2 noise assist_sweep quantizer bias vg_swing dc_t
 MODEL_CORNERS := tt ss_cold ff_hot
 
 .PHONY: main test layout extracted layout-plot loop overload tone-spread tone bench signoff crossings clean \
-	model-params model-sweep model-plots sinc3 flow
+	model-params model-sweep model-plots sinc3 flow datasheet-spectrum decimated cost
 
 # model spectrum at typical, in seconds
 main:
-	$(PYTHON) -m model.run tone --params model/params/tt.txt --plot doc/model_spectrum_tt.png
+	$(PYTHON) -m model.run tone --params model/params/tt.txt --plot build/model_spectrum_tt.png
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -63,12 +63,21 @@ model-sweep:
 model-plots:
 	$(PYTHON) -m model.plots
 
+# the main job's spectrum, for the datasheet
+datasheet-spectrum:
+	$(PYTHON) -m model.run tone --params model/params/tt.txt --plot doc/model_spectrum_tt.png
+
 # decimator testbenches and flow, outside the sign-off
 sinc3:
-	$(PYTHON) scripts/sinc3_bench.py --dir build/sinc3
+	$(PYTHON) -m scripts.sinc3_bench --dir build/sinc3
 
 flow:
-	$(PYTHON) scripts/flow.py --dir build/flow
+	$(PYTHON) -m scripts.flow --dir build/flow
+
+# SNDR of the model's -6 dBFS bitstream at tt before and after the sinc3 RTL, recorded in
+# model/decimated_result.md
+decimated:
+	$(PYTHON) -m scripts.decimated --dir build/decimated
 
 bench: extracted
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -76,6 +85,10 @@ bench: extracted
 signoff: extracted
 	signoff run $(CONFIG)
 	signoff run signoff/first_integrator.toml
+
+# CPU time of every run of the last sign-off of both configurations, as each run printed it
+cost:
+	$(PYTHON) -m scripts.cost build/signoff/yermod build/signoff/first_integrator
 
 # each block's shortest bench at the crossings that the ranges allow, outside CI; slow and cold
 # is the ss_cold corner itself

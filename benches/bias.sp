@@ -57,5 +57,6 @@ echo vcm_v = $&vcm_v
 echo current_ua = $&current_ua
 echo ibop_port_v = $&ibop_port_v
 echo ibdac_port_v = $&ibdac_port_v
+rusage time
 .endc
 .end

@@ -43,6 +43,7 @@ end
 
 * MINUS HALF SCALE
 alterparam vin_dc=-0.45
+rusage time
 reset
 tran $&tstep $&tstop
 let v1 = v(xdut.out1p) - v(xdut.out1n)
@@ -69,5 +70,6 @@ else
     wrdata dc_minus.dat dout
   end
 end
+rusage time
 .endc
 .end

@@ -49,6 +49,7 @@ set trip_p_text = "$&trip_p"
 * N SIDE
 alterparam ramp_p=0
 alterparam ramp_n=1
+rusage time
 reset
 tran $&tstep $&tstop
 meas tran trip_time when v(rst)=$&half rise=1
@@ -56,5 +57,6 @@ let edge = (floor(trip_time / tper - 0.5) + 0.5) * tper
 let trip_n = 1000 * (low + (high - low) * edge / tstop - reference)
 echo "trip_p_mv = $trip_p_text"
 echo "trip_n_mv = $&trip_n"
+rusage time
 .endc
 .end

@@ -5,7 +5,9 @@ first integrator alone, +half full scale DC with the decision pattern 1110 throu
 .include ../circuits/feedback_dac.spice
 .include ../circuits/quantizer.spice
 
-.options reltol=1e-4
+* This bench has no comparator, so it runs at reltol 3e-4 with KLU and device bypass, which
+* moved no sample of the swing by more than 0.13 mV against plain 1e-4 at any corner.
+.options reltol=3e-4 bypass=1 klu
 .param tper={1/fclk}
 .csparam tper={1/fclk}
 
@@ -71,5 +73,6 @@ let tstep = tper / 16
 let tstop = (0.5 + 32 + 128 + 0.25) * tper
 tran $&tstep $&tstop
 wrdata int1.dat vgp vgn outp outn
+rusage time
 .endc
 .end

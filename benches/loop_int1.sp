@@ -154,5 +154,6 @@ if $opflag = 1
 else
   echo "ERROR: loop_int1 operating point off 0.9 V (outp $vop_text, outn $von_text, vgp $vgp_text, vgn $vgn_text)"
 end
+rusage time
 .endc
 .end

@@ -132,6 +132,23 @@ if cm_pm gt 180
   let cm_pm = cm_pm - 360
 end
 set cm_pm_text = $&cm_pm
+alter icp acmag=0
+alter icn acmag=0
+
+* DIRECT PATH
+* Both loops closed and the input driven. v2/v1 = Rz/R2 + 1/(j w R2 C2) for an ideal OTA, so the
+* real part is the direct path's gain, which the loop needs at 1.5 Ts/t2 = 0.1875. The model
+* bench's step response of the same integrator reads within 1% of these figures.
+alter vinp acmag=0.5
+alter vinn acmag=0.5
+alter vinn acphase=180
+ac lin 1 100k 100k
+let path = (v(outp) - v(outn)) / (v(inp) - v(inn))
+let direct = real(path)
+let t2 = -1 / (2 * pi * 100k * imag(path))
+set direct_text = $&direct
+let t2_ns = t2 * 1e9
+set t2_text = $&t2_ns
 
 * FIGURES
 if $?opgood
@@ -141,8 +158,11 @@ if $?opgood
   echo "tail_vds_v = $tail_text"
   echo "ugf_hz = $ugf_text"
   echo "supply_ua = $supply_text"
+  echo "direct_gain = $direct_text"
+  echo "t2_ns = $t2_text"
 else
   echo "ERROR: loop_int2 output off 0.9 V at the operating point (outp $vop_text V, outn $von_text V)"
 end
+rusage time
 .endc
 .end

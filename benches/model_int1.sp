@@ -63,6 +63,7 @@ foreach case a b c
   let d_now = dees[run]
   alterparam vin_model = $&vin_now
   alterparam d_model = $&d_now
+  rusage time
   reset
   tran 2n 1.4u 0 2n
   let v1 = v(outp) - v(outn)
@@ -81,5 +82,6 @@ foreach case a b c
   echo "v1_$case = $&v1_mid"
   let run = run + 1
 end
+rusage time
 .endc
 .end

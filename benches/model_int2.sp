@@ -51,6 +51,7 @@ let run = 0
 foreach case plus minus
   let step_now = steps[run]
   alterparam step_v = $&step_now
+  rusage time
   reset
   tran 1n 0.7u 0 1n
   let v2 = v(outp) - v(outn)
@@ -63,5 +64,6 @@ foreach case plus minus
   echo "jump_$case = $&jump"
   let run = run + 1
 end
+rusage time
 .endc
 .end

@@ -70,5 +70,6 @@ if $?opgood
 else
   echo "ERROR: operating point off 0.9 V by $worst_text V"
 end
+rusage time
 .endc
 .end

@@ -72,5 +72,6 @@ if abs($vout_text) lt 0.3 & gain gt 1
 else
   echo "ERROR: offset output out of range (differential $vout_text V)"
 end
+rusage time
 .endc
 .end

@@ -71,5 +71,6 @@ if worst lt 0.02
 else
   echo "ERROR: opamp_sweep reference off 0.9 V by $&worst V"
 end
+rusage time
 .endc
 .end

@@ -25,5 +25,6 @@ echo "v1_peak_v = $&v1_peak"
 
 linearize dout v1 v2 vg
 wrdata overload.dat dout v1 v2 vg
+rusage time
 .endc
 .end

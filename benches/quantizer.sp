@@ -2,6 +2,7 @@ Yermod quantizer and feedback DAC testbench
 
 .include ../circuits/quantizer.spice
 .include ../circuits/feedback_dac.spice
+.include ../circuits/first_integrator_core.spice
 
 .param tper={1/fclk}
 
@@ -58,14 +59,18 @@ RINN inn_source inn 100
 XQ vddq 0 inp inn clk d db da dab quantizer
 XDAC vddd 0 vrefp vrefn d db dacp dacn feedback_dac
 
-* OTHER LOADS ON D AND DB
-* Stand-ins for the assistant DAC switch gates and the DOUT pad driver.
+* OTHER LOADS
+* Stand-ins for the DOUT pad driver on D and DB, and for the assistant DAC switch gates with their
+* route on DA and DAB.
 CLD d 0 10f
 CLDB db 0 10f
+CLDA da 0 25f
+CLDAB dab 0 25f
 
-* R1D LOADS INTO A 0.9 V VIRTUAL GROUND
-XR1DP dacp loadp 0 sky130_fd_pr__res_high_po w=0.35 l=149.5
-XR1DN dacn loadn 0 sky130_fd_pr__res_high_po w=0.35 l=149.5
+* R1D INTO A 0.9 V VIRTUAL GROUND
+* Ten units each, as the first integrator draws them, so the current arrives as late as it does there.
+XR1DP dacp loadp 0 input_resistor
+XR1DN dacn loadn 0 input_resistor
 VLOADP loadp vcm_load 0
 VLOADN loadn vcm_load 0
 
@@ -80,7 +85,7 @@ VLOADN loadn vcm_load 0
 
 .control
 set num_threads=1
-save clk inp inn d db dacp dacn vcm_load vrefp vrefn vddq xq.q xq.clkd i(VDDQ) i(VDDD) i(VLOADP) i(VLOADN) i(VINP) i(VINN)
+save clk inp inn d db da dab dacp dacn vcm_load vrefp vrefn vddq xq.q xq.clkd i(VDDQ) i(VDDD) i(VLOADP) i(VLOADN) i(VINP) i(VINN)
 tran 20p 5.67u 0 0.5n
 
 * LEVELS
@@ -108,6 +113,9 @@ let ron_high = 0
 let ron_low = 0
 let kick_common = 0
 let kick_differential = 0
+let drive_errors = 0
+let lag_min = period
+let lag_max = -period
 
 * PER CLOCK
 let k = 0
@@ -139,6 +147,23 @@ while k < clocks
   if abs(dacp_after - dacp_before) gt 0.5*(reference_high - reference_low)
     meas tran dacp_cross when v(dacp)=$&midscale cross=1 td=$&edge
     let dac_edge = max(dac_edge, dacp_cross - edge)
+
+    * ASSISTANT DRIVE AGAINST THE R1D CURRENT
+    * DA must follow D, and DAB DB, each crossing mid-supply as the R1d current on its side
+    * passes zero.
+    meas tran current_p when i(VLOADP)=0 cross=1 td=$&edge
+    meas tran current_n when i(VLOADN)=0 cross=1 td=$&edge
+    meas tran drive_p when v(da)=$&half cross=1 td=$&edge
+    meas tran drive_n when v(dab)=$&half cross=1 td=$&edge
+    meas tran da_after find v(da) at=$&after
+    meas tran dab_after find v(dab) at=$&after
+    meas tran db_after find v(db) at=$&after
+    if ((da_after gt half) ne (decided gt half)) or ((dab_after gt half) ne (db_after gt half))
+      let drive_errors = drive_errors + 1
+    else
+      let lag_min = min(lag_min, min(drive_p - current_p, drive_n - current_n))
+      let lag_max = max(lag_max, max(drive_p - current_p, drive_n - current_n))
+    end
   end
 
   meas tran dacp_level find v(dacp) at=$&settled
@@ -181,6 +206,7 @@ let quantizer_ua = -quantizer_supply*1e6
 let dac_driver_ua = -driver_supply*1e6
 let kickback_common_fc = kick_common*1e15
 let kickback_differential_fc = kick_differential*1e15
+let assist_lag_ns = max(abs(lag_min), abs(lag_max))*1e9
 echo decision_ns = $&decision_ns
 echo decision_cases = $&decision_cases
 echo retime_ns = $&retime_ns
@@ -195,5 +221,8 @@ echo quantizer_ua = $&quantizer_ua
 echo dac_driver_ua = $&dac_driver_ua
 echo kickback_common_fc = $&kickback_common_fc
 echo kickback_differential_fc = $&kickback_differential_fc
+echo assist_drive_errors = $&drive_errors
+echo assist_lag_ns = $&assist_lag_ns
+rusage time
 .endc
 .end

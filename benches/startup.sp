@@ -47,10 +47,12 @@ wrdata startup_running.dat cm1 cm2
 
 * CLOCK FROM THE END OF THE RAMP
 alterparam clock_start=$&ramp
+rusage time
 reset
 tran $&tstep 60u uic
 let cm1 = (v(xdut.out1p) + v(xdut.out1n)) / 2
 let cm2 = (v(xdut.out2p) + v(xdut.out2n)) / 2
 wrdata startup_late.dat cm1 cm2
+rusage time
 .endc
 .end

@@ -23,5 +23,6 @@ echo "current_ua = $&current"
 echo "vdd_ua = $&vdd_ua"
 echo "vrefp_ua = $&refp_ua"
 echo "vrefn_ua = $&refn_ua"
+rusage time
 .endc
 .end

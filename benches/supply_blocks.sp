@@ -7,7 +7,8 @@ Yermod supply current by block, the top cell's wiring with one VDD source a bloc
 .include ../circuits/bias.spice
 .include ../circuits/overload_detector.spice
 
-.options reltol=1e-4 bypass=1 klu
+* the whole-modulator transient's settings, from whole_modulator.inc
+.options reltol=1e-4 bypass=1 klu trtol=10
 .param tper={1/fclk}
 .csparam tper={1/fclk}
 .csparam ibias_a={ibias}
@@ -92,5 +93,6 @@ echo "dac_drivers_ua = $&drivers_ua"
 echo "detector_ua = $&detector_ua"
 echo "vrefp_ua = $&vrefp_ua"
 echo "vrefn_ua = $&vrefn_ua"
+rusage time
 .endc
 .end

@@ -31,5 +31,6 @@ echo "v2_peak_v = $&v2_peak"
 * BITSTREAM FOR THE SPECTRUM
 linearize dout
 wrdata tone.dat dout
+rusage time
 .endc
 .end

@@ -27,5 +27,6 @@ echo "v2_peak_v = $&v2_peak"
 let vgp = v(xdut.vgp)
 let vgn = v(xdut.vgn)
 wrdata vg.dat vgp vgn
+rusage time
 .endc
 .end

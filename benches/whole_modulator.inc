@@ -8,10 +8,11 @@
 .include ../circuits/yermod.spice
 
 * With the default reltol of 1e-3 the StrongARM decides inputs of up to 5 mV wrongly, which
-* throws the loop into long limit cycles, so every whole-modulator transient runs at 1e-4. KLU
-* and device bypass cut the CPU time by 39% and keep every decision of a 1e-5 run up to the
-* first one taken on less than 1 mV, at tt and ss_cold.
-.options reltol=1e-4 bypass=1 klu
+* throws the loop into long limit cycles, so every whole-modulator transient runs at 1e-4. KLU,
+* device bypass and trtol 10 cut the CPU time by about half and keep every decision of a 1e-5
+* run up to the first one taken on less than 1 mV, at tt and ss_cold. trtol 15 and a looser
+* chgtol decided inputs of 3 to 17 mV the wrong way.
+.options reltol=1e-4 bypass=1 klu trtol=10
 .param tper={1/fclk}
 .csparam tper={1/fclk}
 .csparam ibias_a={ibias}

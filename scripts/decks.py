@@ -4,6 +4,7 @@ the sign-off netlist, in its own folder, one ngspice process a deck."""
 import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 from pathlib import Path
@@ -121,3 +122,10 @@ def need(figures, name, deck):
     if name not in figures or not math.isfinite(figures[name]):
         raise DeckError(f"{deck}: no figure {name}")
     return figures[name]
+
+
+def cpu_seconds():
+    """CPU time of this process and of every process that it has waited for, in seconds."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime

@@ -9,6 +9,8 @@ import sys
 import time
 from pathlib import Path
 
+from scripts import decks
+
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "constraint.sdc"
@@ -234,6 +236,7 @@ def main(argv=None):
     for corner, (setup, hold) in slacks.items():
         print(f"setup_slack_{corner}_ns = {setup:.4f}")
         print(f"hold_slack_{corner}_ns = {hold:.4f}")
+    print(f"cpu_s = {decks.cpu_seconds():.1f}")
     return 0
 
 

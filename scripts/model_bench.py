@@ -233,6 +233,7 @@ def main(argv=None):
         print(f"sndr_bin{tone_bin}_db = {value:.2f}")
     print(f"sndr_db = {sndr:.2f}")
     print(f"hd3_dbc = {hd3:.2f}")
+    print(f"cpu_s = {decks.cpu_seconds():.1f}")
     return 0
 
 

@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from scripts import decks
+
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "sinc3.sv"
 CHECKER = ROOT / "benches" / "sinc3_tb.sv"
@@ -180,6 +182,7 @@ def main(argv=None):
         return 1
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown}")
+    print(f"cpu_s = {decks.cpu_seconds():.1f}")
     return 0
 
 

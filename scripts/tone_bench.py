@@ -66,6 +66,7 @@ def main(argv=None):
         return 1
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {decks.cpu_seconds():.1f}")
     return 0
 
 

@@ -88,14 +88,15 @@ The project needs these tools on the machine:
 
 Two commands, run from the repository root, each install what the project needs (make and the
 Python packages) and then run their job. The main job is the model's -6 dBFS spectrum at typical,
-which takes about a minute with the model's build and writes `doc/model_spectrum_tt.png`:
+which takes about a minute with the model's build and writes `build/model_spectrum_tt.png`:
 
 ```
 ./yermod.sh main
 ```
 
 The tests of the measurement code, the model's parameter extraction, the decimator's reference
-and benches, the flow's report parsers, the ideal-loop script and the finger merge:
+and benches, the flow's report parsers, the ideal-loop script, the finger merge and the cost
+listing:
 
 ```
 ./yermod.sh test
@@ -109,11 +110,16 @@ at typical (two records side by side, about 60 minutes on two cores) and writes
 `make bench BENCH=vg_swing CORNER=ss_cold` runs one bench at one corner. The model's long runs are
 make targets whose results are committed: `make model-params` runs the model bench at each corner
 and copies its parameters into `model/params/`, `make model-sweep` writes SNDR against level into
-`model/sweep_result.md`, and `make model-plots` draws the model's curves for the datasheet.
+`model/sweep_result.md`, `make model-plots` draws the model's curves for the datasheet,
+`make datasheet-spectrum` redraws the main job's spectrum as `doc/model_spectrum_tt.png`, and
+`make decimated` writes the SNDR before and after the sinc3 RTL into `model/decimated_result.md`.
 `make sinc3` and `make flow` run the decimator's testbenches and its OpenROAD flow outside the
 sign-off. `make loop` and `make overload` reprint the ideal-loop tables, `make crossings` runs the
 crossings outside CI, `make layout-plot` redraws the layout picture, and `make signoff` runs the
-whole sign-off of both configurations (CI does this too).
+whole sign-off of both configurations (CI does this too). After a sign-off, `make cost` lists the
+CPU time of every bench run in it, spec checks and faults of both configurations, as each run
+printed it (ngspice's `rusage time` for a deck, `cpu_s` for a command bench), and fails on a run
+whose time it cannot read.
 
 ## Layout
 
@@ -122,7 +128,7 @@ whole sign-off of both configurations (CI does this too).
 | `circuits/` | one subcircuit file a block (`first_integrator`, `second_integrator`, `quantizer`, `feedback_dac`, `bias`, `overload_detector`) and the top cell `yermod`; `first_integrator_core` holds the first integrator with its loops open for the loop-gain bench |
 | `layout/` | the klayout.db script that draws the first integrator, and its picture |
 | `benches/` | ngspice testbenches, one a figure group, the model's block decks, and the decimator's SystemVerilog testbenches; `whole_modulator.inc` holds the sources shared by the transient benches |
-| `scripts/` | measurement code (spectrum, bitstream, swing, settling and assistant linearity figures read from the benches' waveforms), the tone bench and the model bench with the deck runner they share, the decimator bench, the flow script and the finger merge of the extracted netlist |
+| `scripts/` | measurement code (spectrum, bitstream, swing, settling and assistant linearity figures read from the benches' waveforms), the tone bench and the model bench with the deck runner they share, the decimator bench, the flow script, the finger merge of the extracted netlist, the decimated SNDR and the sign-off's cost listing |
 | `model/` | the real-number SystemVerilog model with its testbench, runner, level sweep and plots, each corner's parameters from the model bench, and the ideal continuous-time loop with its recorded results |
 | `rtl/` | the sinc3 decimator |
 | `flow/` | the decimator's OpenROAD flow settings and constraints |
