@@ -195,6 +195,45 @@ Extracted C1
    met4 plates were kept, because a t1 4.7% longer lies well inside the RC spread the loop is
    designed for.
 
+Bias
+----
+
+Assistant DAC current from IBIAS
+   The assistant DAC's unit current was three 1 uA mirrors of IBIAS, which equal VREF/R1 only at
+   typical. Against a ten-unit copy of R1 in the same sample it read -0.4%, +9.9% and -11.7% at
+   tt, ss_cold and ff_hot (-15.2 to +14.1% over 30 mismatch samples), and that error set most of
+   the 18.5 mV worst swing at ff_hot. The bias cell now holds a servo (``bias_dac_unit``): an
+   NMOS pair compares VCM with the top of a replica of twenty R1 units that runs into VREFN, and
+   drives an LVT PMOS with 150 kOhm of res_high_po in its source. Two copies of that PMOS cell
+   give IBDAC. The tracking error is -0.80 to +0.74% over 30 samples at every corner
+   (``signoff sim signoff/yermod.toml bias_track bias_loop --corner tt,ss_cold,ff_hot --samples
+   30``), and the whole modulator's supply rose from 71.85 to 75.39 uA at tt (``supply_blocks``).
+   The first integrator alone then read 4.2 to 5.4, 6.4 to 7.3 and 4.8 to 7.6 mV over five
+   samples at tt, ss_cold and ff_hot, against 4.5 to 5.2, 7.3 to 9.1 and 13.7 to 16.7 mV before
+   (``signoff sim signoff/first_integrator.toml int1_alone --corner tt,ss_cold,ff_hot``).
+
+   The servo met these failures on the way.
+
+   - A standard pfet_01v8 at 1.5 uA needs 1.16 to 1.29 V of gate drive at ss_cold, which left its
+     gate at 0.2 to 0.35 V, below what an NMOS pair with its gates at 0.9 V can reach. An LVT
+     PMOS with 0.225 V across its source resistor puts the gate at 0.66 V.
+   - The first cut had 42.7 degrees of margin at ss_cold, because the replica top's pole (300 kOhm
+     against the gate of an 80 um2 input device, about 0.5 MHz) sat on the crossover. A 40 um2
+     pair with 70 kOhm of source degeneration moves the crossover to 0.33 to 0.39 MHz, with 63 to
+     67 degrees of margin.
+   - With a 0.25 uA tail the servo stayed off through the whole ramp, because the rising VDD
+     couples about 0.65 uA into the servo gate's 4 pF, and then slewed for 18.6 us at ss_cold. The
+     tail stays at 0.5 uA and the degeneration lowers the gain instead, which settles in 13.2 us.
+   - 150 kOhm of degeneration gave 69 degrees but raised the tracking sigma from 0.31 to 0.45%,
+     because the load mirror's offset grows against the pair's falling gain. 70 kOhm gives about
+     0.38% and 63 degrees.
+   - The open-loop return map, which shows that the loop has a single equilibrium, needed gmin
+     stepping at every point of a 1 mV sweep at ss_cold (21 s). It sweeps in 10 mV steps.
+
+   The added instances change the order of the mismatch draws, so the input offset bench reads
+   another set of samples. Over 300 samples at tt its 3-sigma figure is 9.40 mV before and
+   9.82 mV after the change, within the sampling error of the two estimates.
+
 Second integrator
 -----------------
 

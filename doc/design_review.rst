@@ -271,3 +271,100 @@ but no transistor simulation.
      - The model stops unless every parameter is set, and the bench fails on a wrong decision
        or a missing DAC edge in the quantizer deck.
      - ``test_model.py``, ``model`` bench.
+
+Third round
+-----------
+
+The signed-off modulator was read and run against the plan, with overload and start-up cases that
+are not in the benches, a clean-clone run of the two README commands, a numpy reference of the
+decimator and a cost profile of one whole-modulator clock. The plan's new section on the work
+beyond the specification was then reviewed by one fresh reviewer with only the specification and
+the plan. Findings 31 and 33 to 37 concern the RC calibration, which is not built yet, and each
+of them says what covers it until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - ``.ci/run`` took 109 minutes of CI's 120. A whole-modulator clock cost 1.22 s of CPU alone
+       (0.60 of that on the schematic first integrator), and one CI run with every deck printing
+       its CPU time came to 464 CPU-minutes. The next drawn block or bench would not land, and a
+       machine with 2 cores could not run CI at all.
+     - high
+     - A budget of 60 minutes for ``.ci/run`` and 250 CPU-minutes for one sign-off, listed run by
+       run, with each fault aimed at the shortest real row that catches it.
+     - ``make cost`` after the sign-off, and the CPU and wall times recorded in the design notes
+       (section Simulation cost).
+   * - 31
+     - The model reads 72.14 dB at tt, 72.30 dB at ss_cold and 68.36 dB at ff_hot at -6 dBFS, and
+       -79.5 dBc of HD3 at ff_hot, because the loop's RC products move from 0.754 to 1.27 of
+       nominal and the loop has no trim.
+     - high
+     - A 4-bit trim of C2 and Rg, with a replica of the second integrator's RC and a search that
+       finds the code.
+     - Not built yet. ``model_hd3`` stays in ``signoff/pending`` with its figure at ff_hot.
+   * - 32
+     - The assistant DAC current follows IBIAS, about 14% off VREF/R1 at ss_cold and ff_hot, which
+       set most of the 18.5 mV worst virtual-ground swing.
+     - medium
+     - The unit current comes from the references over a replica of R1's units, held by a servo
+       amplifier, with rows on its tracking, loop margin and start-up.
+     - ``dac_unit_tracking`` (30 samples at every corner), ``dac_unit_phase_margin``,
+       ``dac_unit_equilibria``, ``dac_unit_settle``, ``dac_unit_startup_error``; ``vg_swing`` and
+       ``int1_alone_vg_swing``.
+   * - 33
+     - A trim of C2 whose unused units stay between ZP and the common mode takes part of the Rz
+       current, so (Rz/R2)(t2/Ts) becomes 1.5 x 1.55 r at every code (70.1 dB at ss_cold).
+     - high
+     - Every unused C2 unit is cut off from ZP.
+     - RC calibration, not built yet. The direct-path row ``int2_direct_gain`` that will hold the
+       codes exists now at the one untrimmed code.
+   * - 34
+     - A trim of C1 instead would load the first virtual ground with the unused units (5 to 10
+       degrees of margin at ff_hot) and leave the stage-1 assistant delivering Cc/C1 of the wrong
+       C1.
+     - high
+     - C1 stays fixed, and only C2 and Rg are trimmed, by the same factor.
+     - RC calibration, not built yet.
+   * - 35
+     - Nothing starts the tuner. A search run during the supply ramp reads the replica slow and
+       ends at code 0 (59 dB at ff_hot), while every start-up row still passes.
+     - high
+     - A reset input RSTN holds the tuner and the decimator, and the search starts 64 clocks
+       after its release.
+     - RC calibration, not built yet.
+   * - 36
+     - A 45-minute CI budget did not close, because the savings named in the plan came to about
+       40 CPU-minutes and everything that the calibration adds costs more.
+     - medium
+     - The budget counts CPU as well as wall time, and each change shows its cost before it
+       lands.
+     - ``make cost`` holds the budget today. The calibration's own cost is not known until it is
+       built.
+   * - 37
+     - A trim step of 0.1 leaves the tuner about 3% of r, and a comparator with 20 mV of offset
+       sigma picks the wrong code.
+     - medium
+     - A 4-bit trim in steps of 0.05, the comparator's inputs swapped between two decisions, and
+       the replica drawn beside C2.
+     - RC calibration, not built yet.
+   * - 38
+     - The main job wrote ``doc/model_spectrum_tt.png``, a committed file, so a new user's first
+       run left the clone modified.
+     - low
+     - The main job writes ``build/model_spectrum_tt.png``, and ``make datasheet-spectrum``
+       redraws the datasheet's copy.
+     - ``./yermod.sh main`` in a fresh clone left ``git status`` clean.
+   * - 39
+     - The decimator's section gave no frequency response. sinc3 decimation by 32 droops 2.7 dB at
+       20 kHz, and decimation costs some of the in-band SNDR.
+     - low
+     - The datasheet gives the droop and the SNDR of the model's bitstream before and after the
+       RTL.
+     - ``make decimated`` (``model/decimated_result.md``) and ``tests/test_decimated.py``.
