@@ -10,7 +10,10 @@ Yermod start-up from a 10 us supply ramp, whole modulator
 .csparam ramp={ramp}
 .param clock_start=0
 .include ../circuits/yermod.spice
-.options reltol=1e-4
+* The whole-modulator settings of whole_modulator.inc. From rest they gave the same figures as
+* plain reltol 1e-4 at every corner, within 0.04 us and 0.3 mV. KLU and bypass without trtol 10
+* sent the late-clock start at tt down another path.
+.options reltol=1e-4 bypass=1 klu trtol=10
 
 * SUPPLIES
 VDD vdd 0 pwl(0 0 {ramp} {vdd})

@@ -431,6 +431,88 @@ Tone bench over CI's two-hour limit
    hours by 11 minutes on this machine, and still far above the 30 minutes aimed at; the next
    saving has to come from the whole-modulator clock itself.
 
+Sign-off over 60 minutes and 250 CPU-minutes
+   The review's measurement of the landed main (a fresh clone with ``rusage time`` as the last
+   line of every deck, run as CI runs it) took 86 minutes and 464 CPU-minutes: the tone 123,
+   vg_swing 89, int1_alone 70, the swapped-drive fault 45, overload 33, model 22, dc_transfer 20,
+   start-up 15 and the detector 10. The plan's budget is 60 minutes and 250 CPU-minutes.
+
+   Every run now prints its own CPU time: each deck ends its ``.control`` block with
+   ``rusage time`` and prints it before each ``reset`` too, and each command bench prints
+   ``cpu_s``, the CPU time of its own process and of every process that it waited for (ngspice,
+   Verilator and the model, Icarus, OpenROAD). ``make cost`` lists every run of the last sign-off
+   of both configurations, bench by bench, corner by corner and sample by sample, with the total
+   in CPU-minutes, and fails on a run whose time it cannot read. ``.ci/run`` prints it. The deck
+   figure is ngspice's analysis time, as in the review's table, and leaves out netlist parsing.
+   DRC, LVS and extraction are checks, not bench runs, and are not in the listing.
+
+   These cuts were measured and kept.
+
+   - Faults aimed at short rows. ``assistant_drive_swapped`` is caught by a new quantizer row,
+     ``assistant_drive_polarity``, which counts the decision edges on which DA does not follow D
+     or DAB does not follow DB (0 at every corner, 12 of 12 with the fault). A second new row,
+     ``assistant_drive_lag``, holds the DA and DAB crossings within 2.5 ns of the zero crossing
+     of the R1d current on their side, with R1d drawn as its ten units (0.99, 2.03 and 0.76 ns at
+     tt, ss_cold and ff_hot). ``rz_half_length`` is caught by ``int2_direct_gain``, an .ac figure
+     of the second integrator with both loops closed, the real part of v2/v1 at 100 kHz (0.186,
+     0.190 and 0.180, within 1% of the model bench's step response, against 0.081, 0.084 and
+     0.075 with the fault). The three faults took 39 s instead of 1444 to 1906 s.
+   - int1_alone, which has no comparator, at reltol 3e-4 with KLU and bypass. Against plain
+     reltol 1e-4 on the same netlist, every one of its fifteen samples moved by at most 0.13 mV
+     (at most 0.064 mV with KLU and bypass at 1e-4, and up to 0.50 mV at 1e-3, which was not
+     used). The sample-to-sample standard deviation is 0.24, 0.62 and 1.1 mV at tt, ss_cold and
+     ff_hot. It cost 11.4 CPU-minutes in the sign-off, against 70.
+   - trtol 10 on every whole-modulator transient. Against a 160-clock reltol 1e-5 run of the
+     tone input, it kept all 160 decisions at tt, and at ss_cold the first 44, with the first
+     difference on a 0.44 mV input, where the earlier setting kept the first 143 and differed
+     next on 0.08 mV. No decision of either run went against the sign of a comparator input above
+     1 mV. It took 14% fewer time points. vg_swing moved by at most 0.08 mV in six samples at the
+     three corners, and dc_transfer and overload read 0% at every corner with both settings.
+   - The detector bench ramps both outputs at once, each into its own comparator, in one
+     transient instead of two. 177 of its 180 trip figures were unchanged, and three at ff_hot
+     moved by one ramp step (2.7 mV) either way. It costs 22.5 CPU-minutes against 45.1.
+   - The start-up bench, which starts from rest, with the whole-modulator settings (reltol 1e-4,
+     KLU, bypass and trtol 10). Against plain reltol 1e-4 every figure of both clock timings
+     agreed within 0.04 us and 0.3 mV at every corner (the two ran under different loads, so
+     their CPU times are not compared here).
+   - Five sign-off jobs on 8 cores (``-j``), and one for the block configuration beside it.
+
+   Whole-modulator runs slow each other down. A 48-clock vg_swing run at tt cost 35.6 s of CPU
+   with two short runs beside it, 47 s with three copies at once, 55 s with four and 66 s with
+   six, so throughput grows by only 12% from five processes to eight while the CPU per run
+   grows by 41%. Five jobs, one of them the tone bench's two records, keep about seven processes
+   busy.
+
+   These were measured and not kept.
+
+   - chgtol 1e-13 and 3e-14 cut the time points by 62% and 41%, and decided inputs of 5.6 mV and
+     17 mV the wrong way in the first clocks.
+   - trtol 15 cut them by 27%, and decided a -2.8 mV input the wrong way at clock 20 at tt.
+   - A maximum step of Ts/8 instead of Ts/16 saved 3% of the time points and no CPU, and abstol
+     1e-10, vntol 1e-5 and itl4 30 changed nothing.
+   - On the extracted first integrator, dropping every coupling capacitance saved 14.5% and took
+     the swing of a 48-clock run at tt from 7.7 to 11.9 mV. Merging the series segments of its
+     res_high_po resistors (118 segments into 9) saved 16% and took it to 4.8 mV. Both hide a
+     coupling that moves a figure.
+   - KLU and bypass alone on the start-up bench cut its CPU by 23% and gave the same figures
+     with the clock running through the ramp. With the clock starting at the end of the ramp at
+     tt, the loop took another path and the first integrator settled at 11.18 us against
+     12.07 us, while moving that clock by 1 and 2 ns moved the figure by 0.001 us. That start is
+     sensitive to the solver, and both of its paths settle well inside the 20 us row.
+   - A tone record split into more records, on the ideal loop over 40 starts: four records of
+     1024 clocks (tone on bin 3) spread by 1.87 dB against 1.60 dB for the present pair, and three
+     of 1536 by 1.52 dB, 0.24 dB higher on average. Three records would cost 576 clocks more, and
+     the pair no longer sets the wall time, so it stays. That ideal-loop run was a scratch script,
+     not kept in the project.
+
+   The first fresh-clone run of ``.ci/run`` after these changes, before the detector bench's
+   change, took 54.5 minutes (3273 s, 21:59 to 22:54 on 8 cores), with SIGNOFF PASS for both
+   configurations, the spec check of ``signoff/yermod.toml`` in 3207 s and its faults in 39 s.
+   It listed 321.4 CPU-minutes: the tone 87.4, vg_swing 50.6, the detector 45.1, dc_transfer
+   33.6, model 32.7, start-up 28.3, overload 22.6, int1_alone 11.4, the flow 4.4 and supply 2.0.
+   The listing itself then failed, because a command bench's output is its ``command.log``, not
+   a ``run.log``. The listing reads either now.
+
 Model
 -----
 

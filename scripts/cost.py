@@ -11,6 +11,7 @@ from pathlib import Path
 ANALYSIS = re.compile(r"^\s*Total analysis time \(seconds\) = (\S+)\s*$", re.MULTILINE)
 OWN = re.compile(r"^\s*cpu_s\s*=\s*(\S+)\s*$", re.MULTILINE)
 DEFAULT_RUNS = ("build/signoff/yermod", "build/signoff/first_integrator")
+LOGS = ("run.log", "command.log")
 
 
 class CostError(RuntimeError):
@@ -25,6 +26,14 @@ def number(text, log):
     if not value >= 0:
         raise CostError(f"{log}: CPU time {text!r} is not a duration")
     return value
+
+
+def run_log(run):
+    """A deck's run.log, or a command bench's command.log."""
+    logs = [Path(run) / name for name in LOGS if (Path(run) / name).is_file()]
+    if len(logs) != 1:
+        raise CostError(f"{run}: {len(logs)} of the logs {', '.join(LOGS)} are here, one is needed")
+    return logs[0]
 
 
 def run_seconds(log):
@@ -58,7 +67,7 @@ def runs(folder):
     for stage, root in stages:
         for bench in sorted(path for path in root.iterdir() if path.is_dir()):
             for run in sorted(path for path in bench.iterdir() if path.is_dir()):
-                found.append((stage, bench.name, run.name, run / "run.log"))
+                found.append((stage, bench.name, run.name, run_log(run)))
     if not found:
         raise CostError(f"{folder}: no bench runs")
     return found

@@ -10,9 +10,9 @@ Total elapsed time (seconds) = 999.0
 """
 
 
-def write_run(folder, text):
+def write_run(folder, text, log="run.log"):
     folder.mkdir(parents=True)
-    (folder / "run.log").write_text(text)
+    (folder / log).write_text(text)
 
 
 @pytest.fixture
@@ -20,7 +20,7 @@ def signoff_run(tmp_path):
     root = tmp_path / "yermod"
     write_run(root / "spec" / "vg_swing" / "tt_sample_1", DECK_TAIL.format(first=120.0, second=0))
     write_run(root / "spec" / "vg_swing" / "tt_sample_2", DECK_TAIL.format(first=60.5, second=33.0))
-    write_run(root / "spec" / "tone" / "tt", "sndr_db = 74.2\ncpu_s = 600.0\n")
+    write_run(root / "spec" / "tone" / "tt", "sndr_db = 74.2\ncpu_s = 600.0\n", "command.log")
     write_run(root / "faults" / "rz_half_length" / "run" / "spec" / "loop_int2" / "ss_cold",
               DECK_TAIL.format(first=2.0, second=0.5))
     (root / "faults" / "input_pair_gates_crossed").mkdir(parents=True)
@@ -51,7 +51,14 @@ def test_unreadable_time_fails(tmp_path, text):
 
 def test_missing_log_fails(tmp_path):
     (tmp_path / "spec" / "supply" / "tt").mkdir(parents=True)
-    with pytest.raises(cost.CostError, match="no log"):
+    with pytest.raises(cost.CostError, match="0 of the logs"):
+        cost.listing([tmp_path])
+
+
+def test_run_with_both_logs_fails(tmp_path):
+    write_run(tmp_path / "spec" / "supply" / "tt", DECK_TAIL.format(first=1.0, second=0))
+    (tmp_path / "spec" / "supply" / "tt" / "command.log").write_text("cpu_s = 3\n")
+    with pytest.raises(cost.CostError, match="2 of the logs"):
         cost.listing([tmp_path])
 
 
@@ -82,6 +89,6 @@ def test_folder_without_a_spec_check_fails(tmp_path):
 
 
 def test_main_fails_on_a_garbled_run(signoff_run, capsys):
-    (signoff_run / "spec" / "tone" / "tt" / "run.log").write_text("sndr_db = 74.2\n")
+    (signoff_run / "spec" / "tone" / "tt" / "command.log").write_text("sndr_db = 74.2\n")
     assert cost.main([str(signoff_run)]) == 1
     assert "no CPU time printed" in capsys.readouterr().err
