@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/yermod.toml
 CORNER ?= tt
-CROSSINGS := loop_int1 loop_int2 noise assist_sweep quantizer bias vg_swing dc_transfer overload
+CROSSINGS := loop_int1 loop_int2 noise assist_sweep quantizer bias bias_track bias_loop vg_swing dc_transfer overload
 
 MODEL_CORNERS := tt ss_cold ff_hot
 

@@ -4,8 +4,10 @@ Yermod datasheet
 Yermod is a second-order, single-bit, continuous-time delta-sigma modulator for a 20 kHz audio band
 on SKY130. Its first integrator is opamp-assisted: an assistant transconductor (gm = 1/R1) and an
 assistant current DAC (VREF/R1) deliver the integrating capacitor's current into the Miller opamp's
-first stage and output, so the opamp corrects only the residual. The assistant DAC is driven through
-a short RC delay, so that its current arrives together with the R1d current. An overload detector
+first stage and output, so the opamp corrects only the residual. The assistant DAC's unit current
+is the reference voltage over a replica of R1's resistor units, held by a servo, so it follows the
+main DAC current over corners and temperature. The assistant DAC is driven through a short RC
+delay, so that its current arrives together with the R1d current. An overload detector
 resets both integrators after any overload. The output is a 2.56 MHz bitstream for a sinc3
 decimator.
 
@@ -39,7 +41,7 @@ Pins
    * - VREFP, VREFN
      - reference in
      - 1.35 V and 0.45 V, each sourcing or sinking the DAC current (3 uA) and the VCM divider
-       (0.5 uA); never above VDD
+       (0.5 uA); VREFN also sinks the R1 replica's 1.5 uA; never above VDD
    * - IBIAS
      - bias in
      - 1 uA sunk into a diode-connected NMOS
@@ -91,19 +93,19 @@ Performance
      - bench, netlist
    * - supply current, VDD plus VREFP, VREFN and IBIAS (uA)
      - at most 89
-     - 71.8
+     - 75.4
      -
      -
      - supply, extracted
    * - SNDR, -6 dBFS at 3.75 kHz, two 2048-clock records averaged, Hann (dB)
      - at least 68
-     - 74.3
+     - 74.0
      -
      -
      - tone, extracted
    * - HD3 in the same records (dBc)
      -
-     - -96.4
+     - -91.4
      -
      -
      - tone, extracted
@@ -115,21 +117,21 @@ Performance
      - dc_transfer, extracted
    * - virtual-ground swing, peak differential, 5 mismatch samples (mV)
      - at most 25
-     - 5.8 to 7.9
-     - 6.3 to 11.2
-     - 11.7 to 18.5
+     - 5.3 to 8.6
+     - 5.0 to 9.4
+     - 7.9 to 10.4
      - vg_swing, extracted
    * - first integrator alone, virtual-ground swing, 5 samples (mV)
      - at most 25
-     - 4.5 to 5.2
-     - 7.3 to 9.1
-     - 13.7 to 16.7
+     - 4.2 to 5.4
+     - 6.4 to 7.3
+     - 4.8 to 7.6
      - int1_alone, extracted
    * - first opamp phase margin, differential and CMFB (deg)
      - at least 55 and 45
-     - 65.6 and 58.5
+     - 65.6 and 58.6
      - 73.7 and 64.9
-     - 56.9 and 51.0
+     - 56.9 and 51.2
      - loop_int1, schematic
    * - first opamp loaded DC gain (dB)
      -
@@ -151,15 +153,15 @@ Performance
      - loop_int2, schematic
    * - start-up, CM of first and second integrator within 1%, worse clock timing (us)
      - at most 20
-     - 12.1 and 11.5
-     - 11.9 and 13.2
-     - 11.5 and 10.9
+     - 15.9 and 14.9
+     - 12.6 and 13.5
+     - 12.0 and 11.0
      - startup, extracted
    * - start-up, final CM error of first and second integrator (mV)
      - at most 50
      - 8.4 and 3.2
-     - 8.6 and 5.8
-     - 9.3 and 3.0
+     - 8.2 and 5.7
+     - 10.0 and 3.1
      - startup, extracted
    * - overload recovery error after 2 x full scale (% FS)
      - at most 2
@@ -169,9 +171,9 @@ Performance
      - overload, extracted
    * - input-referred noise, 20 Hz to 20 kHz, .noise estimate (uVrms)
      - at most 40
-     - 25.3
-     - 24.9
-     - 26.3
+     - 24.6
+     - 24.3
+     - 25.6
      - noise, extracted
    * - assistant HD3 at half scale, first-stage and output current (dBc)
      - at most -61
@@ -187,27 +189,27 @@ Performance
      - detector, schematic
    * - input offset, 3 sigma of 30 samples (mV), stretch
      - at most 6
-     - 7.49
+     - 9.78
      -
      -
      - offset, extracted
    * - SNDR, -6 dBFS near 1 kHz, mean of four 2^18-clock records, with noise (dB)
      - at least 72 at ss_cold
-     - 72.14
-     - 72.30
-     - 68.36
+     - 72.15
+     - 72.23
+     - 68.99
      - model, model
    * - model against transistors, DC transfer at +half and -half scale (% FS)
      - at most 1.5
+     - 0 and 0.78
      - 0 and 0
-     - 0.78 and 0
      - 0 and 0.78
      - model, model and extracted
    * - HD3 at -6 dBFS near 1 kHz (dBc), stretch
      - at most -90
-     - -97.3
-     - -99.6
-     - -79.5
+     - -94.4
+     - -102.2
+     - -80.6
      - model, model
    * - sinc3 testbench failures, unknown outputs after reset
      - 0 and 0
@@ -224,9 +226,27 @@ Performance
    * - retiming delay, CLK to DAC edge (ns)
      -
      - 1.46
-     - 2.45
+     - 2.46
      - 1.04
      - quantizer, schematic
+   * - assistant drive edges not following D and DB, of 12
+     - 0
+     - 0
+     - 0
+     - 0
+     - quantizer, schematic
+   * - assistant drive against the R1d current's zero crossing, worst (ns)
+     - at most 2.5
+     - 0.99
+     - 2.03
+     - 0.76
+     - quantizer, schematic
+   * - second integrator direct-path gain, real part of v2/v1 at 100 kHz
+     - 0.169 to 0.206
+     - 0.186
+     - 0.190
+     - 0.180
+     - loop_int2, schematic
    * - DAC switch on-resistance, worst (Ohm)
      -
      - 246
@@ -245,7 +265,8 @@ with them. No trim recovers it.
 .. figure:: tone_spectrum_tt.png
 
    Bitstream spectrum at tt, -6 dBFS at 3.75 kHz, two records averaged, extracted first
-   integrator (``make tone``).
+   integrator, from the tone bench's records in the sign-off of ``.ci/run`` (``make tone`` runs the
+   bench alone and draws the same picture).
 
 Model
 -----
@@ -273,11 +294,11 @@ are committed in ``model/params`` (``make model-params``).
    * - DAC gain against the input path
      - 0.9997
      - 0.9994
-     - 1.0000
+     - 0.9999
    * - input offset, nominal (mV)
      - 0.013
-     - 0.001
-     - 0.011
+     - -0.001
+     - 0.021
    * - R2 C2 (us)
      - 3.228
      - 3.918
@@ -288,7 +309,7 @@ are committed in ``model/params`` (``make model-params``).
      - 0.178
    * - first opamp loop crossover (MHz)
      - 5.55
-     - 6.25
+     - 6.24
      - 5.01
    * - first opamp loaded DC gain (dB)
      - 70.9
@@ -301,11 +322,11 @@ are committed in ``model/params`` (``make model-params``).
    * - assistant transconductor error
      - -6.1%
      - -4.6%
-     - -8.7%
+     - -8.6%
    * - assistant DAC error
-     - -0.1%
-     - 6.5%
-     - -6.8%
+     - 0.4%
+     - -2.9%
+     - 2.5%
    * - assistant cubic coefficient (1/V^2)
      - 0.0061
      - 0.0035
@@ -320,12 +341,12 @@ are committed in ``model/params`` (``make model-params``).
      - 46.6
    * - retiming delay (ns)
      - 1.46
-     - 2.45
+     - 2.46
      - 1.04
    * - input-referred noise density (nV/rtHz)
-     - 179
-     - 176
-     - 186
+     - 174
+     - 172
+     - 181
 
 SNDR against input level comes from ``make model-sweep`` (``model/sweep_result.md``), with a
 65536-clock record of a 1.05 kHz tone for each level.
@@ -339,20 +360,20 @@ SNDR against input level comes from ``make model-sweep`` (``model/sweep_result.m
      - dynamic range (dB)
      - overloads from (dBFS)
    * - tt
-     - 73.3
-     - -4
+     - 73.5
+     - -5
      - 79.4
      - -1
    * - ss_cold
-     - 74.0
+     - 74.4
      - -3
      - 78.7
      - -1
    * - ff_hot
-     - 69.1
+     - 68.7
      - -6
-     - 77.7
-     - -2
+     - 78.4
+     - -1
 
 Below -50 dBFS the SNDR no longer falls dB for dB, because idle tones of the single-bit loop set
 the floor there, so the dynamic range is taken from the straight line through -50 to -20 dBFS.
@@ -371,7 +392,7 @@ No sine up to 0 dBFS at 1 kHz trips the overload detector at any corner.
    First virtual ground at tt, +half scale, in the model with the assistant and with both
    assistant paths removed (``make model-plots``). The model holds only the static residual and
    the opamp's single pole, so it shows neither the spikes at the DAC edges nor slewing. On
-   transistors the extracted swing is 5.8 to 7.9 mV at tt (vg_swing), and an early review run at
+   transistors the extracted swing is 5.3 to 8.6 mV at tt (vg_swing), and an early review run at
    tt read 65 mV without the assistant and 3.2 mV with it over 128 clocks.
 
 Decimator
@@ -445,15 +466,15 @@ records are measured alike, with a coherent 1006 Hz tone, a Hann window and nois
      - SNDR (dB)
    * - bitstream, 262144 clocks
      - 2.56 MHz
-     - 72.21
+     - 72.06
    * - sinc3 output, 8192 samples of 16 bits
      - 80 kS/s
-     - 72.20
+     - 72.17
 
-The decimator loses 0.01 dB. Its droop lowers the shaped noise near the band edge, and the noise
-that aliases in from around 80 kHz adds about as much back. This is the single record that the
-main job draws, so it reads 0.07 dB above the model row of the performance table, which is the
-mean of four tones.
+The decimated record reads 0.11 dB above the bitstream. The droop lowers the shaped noise near
+the band edge, and the noise that aliases in from around 80 kHz adds most of that back. This is
+the single record that the main job draws, so the bitstream reads 0.09 dB below the model row of
+the performance table, which is the mean of four tones.
 
 The stock OpenROAD flow places and routes it on sky130hd (``scripts/flow.py``, ``make flow``)
 at 2.56 MHz with 773 cells on a 154.66 by 154.66 um die. Its routed design has no DRC or antenna
@@ -463,8 +484,9 @@ slow corner and 309.1 and 0.15 ns at the fast corner.
 Supply current by block
 -----------------------
 
-Mean over clocks 32 to 96 at tt with no input, one supply source a block (``supply_blocks``,
-extracted first integrator). The total equals the supply row.
+Mean over clocks 32 to 96 at tt with no input, one supply source a block (``signoff sim
+signoff/yermod.toml supply_blocks --corner tt``, extracted first integrator). The total equals
+the supply row.
 
 .. list-table::
    :header-rows: 1
@@ -476,17 +498,61 @@ extracted first integrator). The total equals the supply row.
    * - second integrator
      - 12.1
    * - bias, IBIAS included
-     - 8.0
+     - 10.0
    * - quantizer
      - 0.9
    * - overload detector
      - 0.2
    * - DAC drivers
      - 0.1
-   * - VREFP and VREFN (DAC and VCM divider)
-     - 3.6 and 3.6
+   * - VREFP and VREFN (DAC, VCM divider and, on VREFN, the R1 replica)
+     - 3.6 and 5.1
    * - total
-     - 71.8
+     - 75.4
+
+Assistant DAC unit current
+--------------------------
+
+The bias cell makes the assistant DAC's unit current IBDAC in a servo loop. An NMOS pair compares
+VCM with the top of a replica of twenty R1 units (res_high_po, W = 1.41 um, 15 kOhm each) that
+runs into VREFN, and drives a degenerated LVT PMOS that feeds the replica, so the replica carries
+(VCM - VREFN)/(2 R1). Two copies of that PMOS cell give IBDAC = VREF/R1, which follows R1 over
+process and temperature as the main DAC current does. The figures come from the ``bias_track``
+and ``bias_loop`` benches in the sign-off, on the schematic, with 30 mismatch samples where
+given. VREF/R1 is read on a ten-unit copy of R1 in the same sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - IBDAC against VREF/R1, 30 samples (%)
+     - -3 to 3
+     - -0.73 to 0.72
+     - -0.80 to 0.74
+     - -0.63 to 0.71
+   * - servo loop phase margin (deg)
+     - at least 45
+     - 65.2
+     - 63.4
+     - 67.2
+   * - equilibria of the open loop from 0 to VDD
+     - exactly 1
+     - 1
+     - 1
+     - 1
+   * - IBDAC settled within 1% from the start of a 10 us supply ramp, 30 samples (us)
+     - at most 15
+     - 12.2 to 12.4
+     - 13.0 to 13.2
+     - 10.6 to 11.1
+
+The earlier bias cell, a mirror of IBIAS, read -0.4%, +9.9% and -11.7% without mismatch at tt,
+ss_cold and ff_hot on a copy of this bench. The servo's gate follows VDD up during the ramp and slews down after it,
+which sets the settling time. The servo costs 3.5 uA of the supply current.
 
 Supply and reference sequence
 -----------------------------
@@ -532,9 +598,8 @@ array as 652 fF between the plates, so the extracted C1 is 4.7% larger than draw
 Known limits
 ------------
 
-- The assistant DAC current follows IBIAS and not R1, so the assistance is about 14% off at ss_cold
-  and ff_hot, which sets most of the virtual-ground swing there.
-- The untrimmed input offset is 7.49 mV at 3 sigma, above the 6 mV stretch figure.
+- The untrimmed input offset is 9.78 mV at 3 sigma of 30 samples, above the 6 mV stretch figure
+  (9.8 mV over 300 samples).
 - An overload shows in the bitstream only as full-scale codes, with no flag for a reset.
 - The model leaves out the second OTA's output current limit, so it recovers from overloads that
   would lock the transistor loop without the detector.

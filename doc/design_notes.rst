@@ -230,6 +230,17 @@ Assistant DAC current from IBIAS
    - The open-loop return map, which shows that the loop has a single equilibrium, needed gmin
      stepping at every point of a 1 mV sweep at ss_cold (21 s). It sweeps in 10 mV steps.
 
+   A smaller servo PMOS (W/L 20/4 instead of 40/8, a quarter of the gate capacitance) was tried
+   to shorten that settling. It settled in 11.7 us at ss_cold, but the margin fell to 34 to
+   43 degrees, because the gate capacitance is the loop's dominant pole, so the 40/8 devices
+   stay.
+
+   In the whole modulator's start-up bench the first integrator's common mode at tt, with the
+   clock starting at the end of the ramp, settled after 15.9 us against 12.1 us before the change
+   (``startup`` in the sign-off, before that bench's solver change). An overload reset about
+   15 us into that record pulls the common mode down once. The other corners and the clock
+   running through the ramp settle within 10.8 to 13.5 us.
+
    The added instances change the order of the mismatch draws, so the input offset bench reads
    another set of samples. Over 300 samples at tt its 3-sigma figure is 9.40 mV before and
    9.82 mV after the change, within the sampling error of the two estimates.
@@ -311,6 +322,13 @@ made after Rz went to 132 kOhm. The run before it, with 112.5 kOhm, held every r
 The first attempt, with Rz at 112.5 kOhm, ran the crossings at low priority beside CI, and the
 three whole-modulator benches at 1.62 V were stopped by the 30-minute limit of a run before they
 finished. They were run again once CI had finished.
+
+After the tracking bias and the new quantizer and second-integrator rows, their benches
+(``bias_track`` and ``bias_loop`` with 30 samples, ``quantizer``, ``loop_int2``) ran again at the
+same crossings (``make crossings`` limited to those benches), and every row held. The IBDAC
+tracking error stayed within -0.77 to +0.78%, the servo's margin at 64.9 degrees or more and its
+settling at 13.0 us or less, the assistant drive lag at 1.42 ns or less and the direct-path
+gain between 0.179 and 0.189. The whole-modulator benches were not run at the crossings again.
 
 Simulation cost
 ---------------
@@ -513,6 +531,86 @@ Sign-off over 60 minutes and 250 CPU-minutes
    The listing itself then failed, because a command bench's output is its ``command.log``, not
    a ``run.log``. The listing reads either now.
 
+   The final fresh-clone run (commit 0d0197b, empty HOME, ``CI=true``) took 46.0 minutes
+   (2761 s, 23:19 to 00:05 on 8 cores), exit 0, with SIGNOFF PASS for both configurations. The
+   spec check of ``signoff/yermod.toml`` took 2690 s and its faults 40 s, and
+   ``signoff/first_integrator.toml`` spent 726 s in its spec check beside it. ``make cost``
+   listed 275.9 CPU-minutes in 281 runs, against the review's measurement of the landed main:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - group
+        - review (CPU-minutes)
+        - final run (CPU-minutes)
+        - runs
+      * - tone (tt)
+        - 123.0
+        - 82.3
+        - 1 command, two records
+      * - vg_swing
+        - 88.5
+        - 49.2
+        - 15
+      * - int1_alone
+        - 70.0
+        - 11.3
+        - 15
+      * - fault assistant_drive_swapped
+        - 45.1
+        - 0.6
+        - 3 (quantizer)
+      * - overload
+        - 33.3
+        - 21.7
+        - 3
+      * - model
+        - 22.4
+        - 32.3
+        - 3
+      * - dc_transfer
+        - 19.6
+        - 33.1
+        - 3
+      * - startup
+        - 15.3
+        - 15.6
+        - 3
+      * - detector
+        - 10.3
+        - 20.5
+        - 90
+      * - supply
+        - 6.7
+        - 2.2
+        - 1
+      * - fault rz_half_length
+        - 5.4
+        - 0.0
+        - 3 (loop_int2)
+      * - the rest
+        - 0.9
+        - 7.1
+        - 141
+      * - total
+        - 464
+        - 275.9
+        - 281
+
+   The two columns are not measured alike in every row. The model row now holds the model
+   bench's whole CPU (its block decks, its own transistor DC transfer, Verilator and the model
+   runs), where the review's left out all but ngspice. The review's detector, dc_transfer and
+   start-up figures look low for their runs, which hold two transients each with a ``reset``
+   between them (ngspice's count starts again at each ``reset``), so they may hold the second
+   transient of each run only. The detector's transients take 14 to 15 s of analysis each here. The rest is the flow (4.8), the sinc3 bench and its fault, the
+   small-signal and bias benches and the quantizer.
+
+   The wall time meets the 60-minute budget. The CPU figure misses the 250 CPU-minute budget by
+   26 CPU-minutes (10%), after the attempts above. Four whole-modulator runs and the tone's two
+   records run at once at the start, and a whole-modulator clock costs 1.1 to 1.3 s of CPU
+   there against 0.73 s alone, so the remaining lever is fewer runs at once, which would take the
+   wall time past 60 minutes, or a cheaper clock. The target stays in ``signoff/pending``.
+
 Model
 -----
 
@@ -605,6 +703,13 @@ DC sweep under the compatibility mode
    assistant fell back to gmin stepping, and the sweep took 5 min 46 s. The assist_sweep bench
    ramps the input in a slow transient instead, which takes 6 s and agrees with the ``dc`` sweep
    to 3.5 pA.
+
+Detector trip read on a latch crossing
+   The first cut of the single-transient detector bench read each side's trip where its latch
+   output first crossed mid-supply. In 23 of 90 samples that crossing came from a decision near
+   balance that the latch did not hold, so the reset followed a clock later and the bench's own
+   check failed. Each side's trip is now the first rising edge whose decision still holds the
+   latch just before the falling edge, where the reset logic takes it.
 
 Figure names
    Lines printed as ``loop_int1.phase_margin_deg = ...`` were ignored, because signoff adds the

@@ -8,7 +8,9 @@ Two active-RC integrators drive a StrongARM comparator. A kit flip-flop retimes 
 drives a resistive NRZ DAC that switches each side between VREFP (1.35 V) and VREFN (0.45 V). The first
 integrator uses opamp assistance: an assistant transconductor and an assistant current DAC deliver
 the integrating capacitor's current straight into the opamp's first stage and output, so the Miller
-opamp only corrects the residual and its virtual ground stays quiet. The assistant DAC is driven
+opamp only corrects the residual and its virtual ground stays quiet. The assistant DAC's unit
+current is the reference voltage over a replica of R1's resistor units, held by a servo in the
+bias cell, so it follows the main DAC current over corners. The assistant DAC is driven
 through a short RC delay, so that its current arrives with the R1d current, whose body capacitance
 is spread along the resistor. A resistor Rg from each output of the second integrator back to the
 first virtual ground puts the NTF zero at 12.9 kHz. An overload detector compares each output of
@@ -38,34 +40,41 @@ devices are silent in transient.
 
 | row | limit | tt | ss_cold | ff_hot | bench | netlist |
 |---|---|---|---|---|---|---|
-| supply current (uA) | at most 89 | 71.8 | | | supply | extracted |
-| tone SNDR, -6 dBFS, two 2048-clock records averaged (dB) | at least 68 | 74.3 | | | tone | extracted |
+| supply current (uA) | at most 89 | 75.4 | | | supply | extracted |
+| tone SNDR, -6 dBFS, two 2048-clock records averaged (dB) | at least 68 | 74.0 | | | tone | extracted |
 | DC transfer error at +half scale (% FS) | at most 2 | 0 | 0 | 0 | dc_transfer | extracted |
 | DC transfer error at -half scale (% FS) | at most 2 | 0 | 0 | 0 | dc_transfer | extracted |
-| virtual-ground swing (mV), 5 mismatch samples | at most 25 | 5.8 to 7.9 | 6.3 to 11.2 | 11.7 to 18.5 | vg_swing | extracted |
-| first integrator alone, virtual-ground swing (mV), 5 samples | at most 25 | 4.5 to 5.2 | 7.3 to 9.1 | 13.7 to 16.7 | int1_alone | extracted |
+| virtual-ground swing (mV), 5 mismatch samples | at most 25 | 5.3 to 8.6 | 5.0 to 9.4 | 7.9 to 10.4 | vg_swing | extracted |
+| first integrator alone, virtual-ground swing (mV), 5 samples | at most 25 | 4.2 to 5.4 | 6.4 to 7.3 | 4.8 to 7.6 | int1_alone | extracted |
 | first opamp phase margin (deg) | at least 55 | 65.6 | 73.7 | 56.9 | loop_int1 | schematic |
-| first opamp CMFB phase margin (deg) | at least 45 | 58.5 | 64.9 | 51.0 | loop_int1 | schematic |
+| first opamp CMFB phase margin (deg) | at least 45 | 58.6 | 64.9 | 51.2 | loop_int1 | schematic |
 | second OTA phase margin (deg) | at least 45 | 71.8 | 71.0 | 73.4 | loop_int2 | schematic |
 | second OTA CMFB phase margin (deg) | at least 45 | 71.3 | 74.6 | 68.0 | loop_int2 | schematic |
-| start-up, first integrator CM, worse clock timing (us) | at most 20 | 12.1 | 11.9 | 11.5 | startup | extracted |
-| start-up, second integrator CM, worse clock timing (us) | at most 20 | 11.5 | 13.2 | 10.9 | startup | extracted |
-| start-up, final CM error, first and second integrator (mV) | at most 50 | 8.4, 3.2 | 8.6, 5.8 | 9.3, 3.0 | startup | extracted |
+| second integrator direct-path gain, real part of v2/v1 at 100 kHz | 0.169 to 0.206 | 0.186 | 0.190 | 0.180 | loop_int2 | schematic |
+| start-up, first integrator CM, worse clock timing (us) | at most 20 | 15.9 | 12.6 | 12.0 | startup | extracted |
+| start-up, second integrator CM, worse clock timing (us) | at most 20 | 14.9 | 13.5 | 11.0 | startup | extracted |
+| start-up, final CM error, first and second integrator (mV) | at most 50 | 8.4, 3.2 | 8.2, 5.7 | 10.0, 3.1 | startup | extracted |
 | overload recovery (% FS) | at most 2 | 0 | 0 | 0 | overload | extracted |
-| input-referred noise, 20 Hz to 20 kHz (uVrms) | at most 40 | 25.3 | 24.9 | 26.3 | noise | extracted, .noise estimate |
+| input-referred noise, 20 Hz to 20 kHz (uVrms) | at most 40 | 24.6 | 24.3 | 25.6 | noise | extracted, .noise estimate |
 | assistant HD3 at half scale, first-stage current (dBc) | at most -61 | -70.4 | -75.3 | -73.2 | assist_sweep | schematic |
 | assistant HD3 at half scale, output current (dBc) | at most -61 | -73.7 | -83.2 | -75.0 | assist_sweep | schematic |
 | assistant slope at full scale against zero input | at least 0.5 | 1.00 | 1.00 | 1.00 | assist_sweep | schematic |
+| assistant drive edges not following D and DB, of 12 | 0 | 0 | 0 | 0 | quantizer | schematic |
+| assistant drive against the R1d current's zero crossing (ns) | at most 2.5 | 0.99 | 2.03 | 0.76 | quantizer | schematic |
+| assistant DAC unit current against VREF/R1, 30 samples (%) | -3 to 3 | -0.73 to 0.72 | -0.80 to 0.74 | -0.63 to 0.71 | bias_track | schematic |
+| its servo loop phase margin (deg), open-loop equilibria | at least 45, 1 | 65.2, 1 | 63.4, 1 | 67.2, 1 | bias_loop | schematic |
+| its settling from a 10 us supply ramp, 30 samples (us) | at most 15 | 12.2 to 12.4 | 13.0 to 13.2 | 10.6 to 11.1 | bias_track | schematic |
 | detector trip above VREFP, 30 samples (mV) | -80 to 200 | -0.2 to 43.6 | -2.9 to 46.3 | 2.5 to 43.6 | detector | schematic |
-| input offset, 3 sigma of 30 samples (mV), stretch | at most 6 | 7.49 | | | offset | extracted |
-| model SNDR, -6 dBFS near 1 kHz, mean of four 2^18-clock records (dB) | at least 72 at ss_cold | 72.14 | 72.30 | 68.36 | model | model |
-| model against transistors, DC transfer at +half and -half scale (% FS) | at most 1.5 | 0, 0 | 0.78, 0 | 0, 0.78 | model | model, extracted |
-| model HD3 at -6 dBFS (dBc), stretch | at most -90 | -97.3 | -99.6 | -79.5 | model | model |
+| input offset, 3 sigma of 30 samples (mV), stretch | at most 6 | 9.78 | | | offset | extracted |
+| model SNDR, -6 dBFS near 1 kHz, mean of four 2^18-clock records (dB) | at least 72 at ss_cold | 72.15 | 72.23 | 68.99 | model | model |
+| model against transistors, DC transfer at +half and -half scale (% FS) | at most 1.5 | 0, 0.78 | 0, 0 | 0, 0.78 | model | model, extracted |
+| model HD3 at -6 dBFS (dBc), stretch | at most -90 | -94.4 | -102.2 | -80.6 | model | model |
 | sinc3 testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | sinc3 | logic |
 | decimator flow: route violations, slack at slow and fast, setup and hold (ns) | 0, at least 0 | 0, 300.2 and 0.51, 309.1 and 0.15 | | | flow | logic |
 
 The first integrator is drawn with no DRC error in Magic's full rules and the kit's KLayout deck
-and an LVS match, in 90305 um2 with 4935 fF of extracted wiring capacitance. The tone row is
+and an LVS match, in 90305 um2 with 4935 fF of extracted wiring capacitance. The whole of `.ci/run`
+took 46 minutes on 8 cores, and `make cost` listed 275.9 CPU-minutes for its sign-off. The tone row is
 judged on two 2048-clock records, so the specification's 72 dB is judged on the model, whose
 parameters come from block simulations at each corner (`model/params`, `make model-params`).
 SNDR against level is recorded in `model/sweep_result.md` (`make model-sweep`). What is not met
