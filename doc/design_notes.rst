@@ -25,7 +25,7 @@ Overload lock-up
    winding to 0.56 V (13.3% of full scale of error in the recovery window). A clock that starts
    only at the end of the supply ramp gave the same lock-up, and at tt it settled only after 22.3
    and 26.0 us against the 20 us rows. Two effects keep the loop there. Once the first opamp
-   clips, its virtual ground is released and C1 keeps integrating (windup). Once |v1| passes
+   clips, its virtual ground is released and C1 keeps integrating (windup). Once v1 passes
    about 1.5 V differential, the second OTA's 1.5 uA output branch can no longer carry v1/R2, its
    own virtual ground follows v1 to the output, and the Rz path that stabilises the loop turns
    over. The ideal-loop script reproduced the lock-up only with the second effect included
