@@ -3,8 +3,8 @@ Yermod overload detector trip level
 * Both outputs of the first integrator are ramped through VREFP at once, each into its own
 * comparator, and each trip is read at the clock edge whose decision set that side's latch. The
 * reset must follow the earlier of the two. Each comparator sees what it saw with the other
-* output at VCM, because the two share only ideal rails and the clock. Offset decides here, so the comparators run at
-* reltol 1e-5, where their decisions are clean to the ramp step.
+* output at VCM, because the two share only ideal rails and the clock. Offset decides here, so
+* the comparators run at reltol 1e-5, where their decisions are clean to the ramp step.
 .param tper={1/fclk}
 .csparam tper={1/fclk}
 .param clocks=128 low=1.25 high=1.6

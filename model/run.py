@@ -91,11 +91,11 @@ def read_bits(path, clocks):
     return np.array([1.0 if bit == "1" else -1.0 for bit in text])
 
 
-def tone(binary, params, folder, level_dbfs=-6.0, clocks=TONE_CLOCKS, tone_bin=TONE_BIN):
-    """SNDR and HD3 of a coherent tone, and the bitstream."""
+def tone(binary, params, folder, level_dbfs=-6.0, clocks=TONE_CLOCKS, tone_bin=TONE_BIN, out=None):
+    """SNDR and HD3 of a coherent tone, and the bitstream; the model's output file is `out`."""
     amplitude = FULL_SCALE * 10 ** (level_dbfs / 20)
     tone_hz = tone_bin * FCLK / clocks
-    out = Path(folder) / f"tone_{level_dbfs:+.1f}.txt"
+    out = out or Path(folder) / f"tone_{level_dbfs:+.1f}.txt"
     bits = run(binary, params, TONE_SETTLE + clocks, out, amplitude=amplitude, tone_hz=tone_hz)
     record = bits[TONE_SETTLE:]
     return sndr_db(record, clocks, FCLK, tone_bin), harmonic_dbc(record, clocks, tone_bin), record

@@ -96,11 +96,9 @@ def run(params, build, folder):
     """Bitstream record and decimated record of the -6 dBFS tone."""
     folder.mkdir(parents=True, exist_ok=True)
     binary = model_run.build(build)
-    amplitude = model_run.FULL_SCALE * 10 ** (LEVEL_DBFS / 20)
-    tone_hz = model_run.TONE_BIN * model_run.FCLK / model_run.TONE_CLOCKS
     clocks = model_run.TONE_SETTLE + model_run.TONE_CLOCKS
     bits_path = folder / "tone.bits"
-    bits = model_run.run(binary, params, clocks, bits_path, amplitude=amplitude, tone_hz=tone_hz)
+    _, _, record = model_run.tone(binary, params, folder, LEVEL_DBFS, out=bits_path)
 
     images = sinc3_bench.build(folder)
     trace = folder / "tone_trace.txt"
@@ -111,7 +109,7 @@ def run(params, build, folder):
         raise DecimatedError(f"the checker read {figures['clocks']} clocks, {clocks} written")
     if figures["failures"]:
         raise DecimatedError(f"the sinc3 checker reports {figures['failures']} failures")
-    return bits[model_run.TONE_SETTLE:], read_trace(trace)
+    return record, read_trace(trace)
 
 
 def report(corner, bitstream, decimated):
