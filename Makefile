@@ -1,12 +1,12 @@
 PYTHON ?= python3
 CONFIG := signoff/yermod.toml
 CORNER ?= tt
-CROSSINGS := loop_int1 loop_int2 noise assist_sweep quantizer bias bias_track bias_loop vg_swing dc_transfer overload
+CROSSINGS := loop_int1 loop_int2 noise assist_sweep quantizer bias bias_track bias_loop trim_search vg_swing dc_transfer overload
 
 MODEL_CORNERS := tt ss_cold ff_hot
 
 .PHONY: main test layout extracted layout-plot loop overload tone-spread tone bench signoff crossings clean \
-	model-params model-sweep model-plots sinc3 flow datasheet-spectrum decimated cost
+	model-params model-sweep model-plots sinc3 flow datasheet-spectrum decimated cost trim-table model-trim-step
 
 # model spectrum at typical, in seconds
 main:
@@ -59,6 +59,10 @@ model-params: extracted
 model-sweep:
 	$(PYTHON) -m model.sweep
 
+# trim code stepped by one during a tone at each corner, recorded in model/trim_step_result.md
+model-trim-step:
+	$(PYTHON) -m model.trim_step
+
 # datasheet curves from the model
 model-plots:
 	$(PYTHON) -m model.plots
@@ -78,6 +82,10 @@ flow:
 # model/decimated_result.md
 decimated:
 	$(PYTHON) -m scripts.decimated --dir build/decimated
+
+# the benches' trim sources from the table of codes in scripts/trim.py
+trim-table:
+	$(PYTHON) -m scripts.trim
 
 bench: extracted
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

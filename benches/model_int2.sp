@@ -1,4 +1,4 @@
-Second integrator, input steps of plus and minus 0.2 V differential, direct-path gain and integration slope for the model
+Second integrator, input steps of plus and minus 0.2 V differential, direct-path gain and integration slope for the model at the corner's trim code
 
 .include ../circuits/second_integrator.spice
 .include ../circuits/quantizer.spice
@@ -27,7 +27,9 @@ Vresn resn 0 {vcmi}
 
 * DEVICE UNDER TEST WITH ITS COMPARATOR
 * The clock is held low, so the StrongARM sits in reset as it does for half of each period.
-Xdut vdd 0 inp inn outp outn resp resn vcm ibota 0 vdd second_integrator
+.include trim_code.inc
+Xdut vdd 0 inp inn outp outn resp resn vcm ibota 0 vdd trim0 trim1 trim2 trim3
++ second_integrator
 Vclk clk_source 0 0
 Rclk clk_source clk 50
 Xquant vddq 0 outp outn clk d db da dab quantizer
@@ -64,6 +66,8 @@ foreach case plus minus
   echo "jump_$case = $&jump"
   let run = run + 1
 end
+meas tran code_applied find v(trim_code_v) at=$&second
+echo "trim_code = $&code_applied"
 rusage time
 .endc
 .end

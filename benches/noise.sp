@@ -26,7 +26,9 @@ RINN inn_source vinn 100
 * LOOP FILTER
 Xbias vdd 0 ibias vrefp vrefn vcm ibop ibas ibdac ibota bias
 Xint1 vdd 0 vinp vinn dacp dacn out1p out1n vgp vgn d db vcm ibop ibas ibdac 0 vdd first_integrator
-Xint2 vdd 0 out1p out1n out2p out2n vgn vgp vcm ibota 0 vdd second_integrator
+.include trim_code.inc
+Xint2 vdd 0 out1p out1n out2p out2n vgn vgp vcm ibota 0 vdd trim0 trim1 trim2 trim3
++ second_integrator
 Xquant vdd 0 out2p out2n clk dq dqb dqa dqab quantizer
 Xdac vdd 0 vrefp vrefn d db dacp dacn feedback_dac
 

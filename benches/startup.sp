@@ -33,7 +33,10 @@ VINN inn_source 0 pwl(0 0 {ramp} {vcmi})
 RINP inp_source vinp 100
 RINN inn_source vinn 100
 
-Xdut vdd 0 vinp vinn vrefp vrefn ibias clk dout yermod
+* TRIM PINS, ON THE RAMPING SUPPLY
+.include trim_code.inc
+
+Xdut vdd 0 vinp vinn vrefp vrefn ibias clk trim0 trim1 trim2 trim3 dout yermod
 
 .control
 set num_threads=1

@@ -37,7 +37,10 @@ RINN inn_source vinn 100
 Xbias vddb 0 ibias vrefp vrefn vcm ibop ibas ibdac ibota bias
 Xint1 vddi1 0 vinp vinn dacp dacn out1p out1n vgp vgn da dab vcm ibop ibas ibdac rst rstb
 + first_integrator
-Xint2 vddi2 0 out1p out1n out2p out2n vgn vgp vcm ibota rst rstb second_integrator
+VDDT vdd 0 {vdd}
+.include trim_code.inc
+Xint2 vddi2 0 out1p out1n out2p out2n vgn vgp vcm ibota rst rstb trim0 trim1 trim2 trim3
++ second_integrator
 Xquant vddq 0 out2p out2n clk dout db da dab quantizer
 Xdac vddd 0 vrefp vrefn dout db dacp dacn feedback_dac
 Xover vddo 0 out1p out1n vrefp clk rst rstb overload_detector

@@ -37,7 +37,8 @@ VOVERN inn_source inn_tone pwl(0 {-vin_over/2} {(0.5+over_clocks)*tper} {-vin_ov
 RINP inp_source vinp 100
 RINN inn_source vinn 100
 
-Xdut vdd 0 vinp vinn vrefp vrefn ibias clk dout yermod
+.include trim_code.inc
+Xdut vdd 0 vinp vinn vrefp vrefn ibias clk trim0 trim1 trim2 trim3 dout yermod
 
 * STATED START
 .ic v(xdut.out1p)=0.9 v(xdut.out1n)=0.9 v(xdut.out2p)=0.9 v(xdut.out2n)=0.9

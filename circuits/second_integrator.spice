@@ -53,8 +53,31 @@ XMPD VCMFB VCMFB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58
 XMPX VCMFX VCMFX VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the drain voltage of the sense side
 .ends second_integrator_ota
 
+* C2 UNIT GROUP
+* Every unit sits behind its own switch, the fixed ones too, so the switches' channel capacitance
+* at ZP grows with C2 and the direct path's gain stays within about 1% over the codes. An idle
+* unit is cut off from ZP and its plates are shorted, so it neither takes part of the Rz current
+* nor loads the OTA output. The switches are static, so charge injection only matters at a code
+* change, and their 70 C leakage is below 1 pA a unit.
+.subckt c2_trim_bit Z OUT T TB VDD VSS units=1
+XC Z_UNIT OUT sky130_fd_pr__cap_mim_m3_1 w=11.25 l=11.25 m={units} $ 0.26 pF units, 20 at c = 1
+XSN Z T Z_UNIT VSS sky130_fd_pr__nfet_01v8_lvt w={0.42*units} l=0.15 ad={0.12*units} as={0.12*units} pd={1*units+0.58} ps={1*units+0.58} $ 55 kOhm a unit at ss_cold, 0.6% of Rz at code 15; small gates keep ZP's capacitance low
+XSP Z TB Z_UNIT VDD sky130_fd_pr__pfet_01v8_lvt w={0.42*units} l=0.35 ad={0.12*units} as={0.12*units} pd={1*units+0.58} ps={1*units+0.58}
+XHN Z_UNIT TB OUT VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ only holds the idle unit at zero
+XHP Z_UNIT T OUT VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends c2_trim_bit
+
+* RG SEGMENT
+* Units in series, shorted by the switch while the bit is low
+.subckt rg_trim_bit A B T TB VDD VSS units=1
+XR A B VSS sky130_fd_pr__res_high_po w=0.35 l={180.875*units} $ 180 kOhm units, 20 at c = 1
+XBN A TB B VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 kOhm at ss_cold, 0.35% of Rg a segment
+XBP A T B VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends rg_trim_bit
+
 * PASSIVE NETWORK
-.subckt second_integrator_network VDD VSS INP INN VGP VGN OUTP OUTN RESP RESN RST RSTB
+* C2 and Rg scale together by c = 0.80 + 0.05 k with the 4-bit code k on T3..T0.
+.subckt second_integrator_network VDD VSS INP INN VGP VGN OUTP OUTN RESP RESN RST RSTB T0 T1 T2 T3
 XR2P INP VGP VSS sky130_fd_pr__res_high_po w=0.35 l=602.1 $ R2 600 kOhm
 XR2N INN VGN VSS sky130_fd_pr__res_high_po w=0.35 l=602.1
 * Rz is 132 kOhm and not the loop's 112.5 kOhm. The OTA's finite gm leaves its virtual ground
@@ -62,10 +85,39 @@ XR2N INN VGN VSS sky130_fd_pr__res_high_po w=0.35 l=602.1
 * and the extra 20 kOhm puts it back.
 XRZP VGP ZP VSS sky130_fd_pr__res_high_po w=0.35 l=131.5 $ Rz 132 kOhm
 XRZN VGN ZN VSS sky130_fd_pr__res_high_po w=0.35 l=131.5
-XC2P ZP OUTN sky130_fd_pr__cap_mim_m3_1 w=50.8 l=50.9 $ C2 5.2 pF
-XC2N ZN OUTP sky130_fd_pr__cap_mim_m3_1 w=50.8 l=50.9
-XRGP OUTP RESP VSS sky130_fd_pr__res_high_po w=0.35 l=3617.5 $ Rg 3.6 MOhm
-XRGN OUTN RESN VSS sky130_fd_pr__res_high_po w=0.35 l=3617.5
+
+* TRIM CODE
+XINV0 T0 VSS VSS VDD VDD TB0 sky130_fd_sc_hd__inv_1
+XINV1 T1 VSS VSS VDD VDD TB1 sky130_fd_sc_hd__inv_1
+XINV2 T2 VSS VSS VDD VDD TB2 sky130_fd_sc_hd__inv_1
+XINV3 T3 VSS VSS VDD VDD TB3 sky130_fd_sc_hd__inv_1
+
+* C2, FIXED PART
+XC2P ZP OUTN VDD VSS VDD VSS c2_trim_bit units=16 $ c = 0.80, switch always on
+XC2N ZN OUTP VDD VSS VDD VSS c2_trim_bit units=16
+
+* C2, TRIM UNITS
+XC2P0 ZP OUTN T0 TB0 VDD VSS c2_trim_bit units=1
+XC2P1 ZP OUTN T1 TB1 VDD VSS c2_trim_bit units=2
+XC2P2 ZP OUTN T2 TB2 VDD VSS c2_trim_bit units=4
+XC2P3 ZP OUTN T3 TB3 VDD VSS c2_trim_bit units=8
+XC2N0 ZN OUTP T0 TB0 VDD VSS c2_trim_bit units=1
+XC2N1 ZN OUTP T1 TB1 VDD VSS c2_trim_bit units=2
+XC2N2 ZN OUTP T2 TB2 VDD VSS c2_trim_bit units=4
+XC2N3 ZN OUTP T3 TB3 VDD VSS c2_trim_bit units=8
+
+* RG
+* The switched segments sit at the v2 end, so that no switch touches the first virtual ground.
+XRGP3 OUTP RGP3 T3 TB3 VDD VSS rg_trim_bit units=8
+XRGP2 RGP3 RGP2 T2 TB2 VDD VSS rg_trim_bit units=4
+XRGP1 RGP2 RGP1 T1 TB1 VDD VSS rg_trim_bit units=2
+XRGP0 RGP1 RGP0 T0 TB0 VDD VSS rg_trim_bit units=1
+XRGP RGP0 RESP VSS sky130_fd_pr__res_high_po w=0.35 l=2894 $ 16 units of 180 kOhm, c = 0.80
+XRGN3 OUTN RGN3 T3 TB3 VDD VSS rg_trim_bit units=8
+XRGN2 RGN3 RGN2 T2 TB2 VDD VSS rg_trim_bit units=4
+XRGN1 RGN2 RGN1 T1 TB1 VDD VSS rg_trim_bit units=2
+XRGN0 RGN1 RGN0 T0 TB0 VDD VSS rg_trim_bit units=1
+XRGN RGN0 RESN VSS sky130_fd_pr__res_high_po w=0.35 l=2894
 
 * OVERLOAD RESET
 * Transmission gates across C2 alone, so that Rz still closes the loop while they are on
@@ -76,7 +128,7 @@ XSWNP ZN RSTB OUTP VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=
 .ends second_integrator_network
 
 * SECOND INTEGRATOR
-.subckt second_integrator VDD VSS INP INN OUTP OUTN RESP RESN VCM IBOTA RST RSTB
+.subckt second_integrator VDD VSS INP INN OUTP OUTN RESP RESN VCM IBOTA RST RSTB T0 T1 T2 T3
 XOTA VDD VSS VGP VGN OUTP OUTN OUTP OUTN VCM IBOTA second_integrator_ota
-XNET VDD VSS INP INN VGP VGN OUTP OUTN RESP RESN RST RSTB second_integrator_network
+XNET VDD VSS INP INN VGP VGN OUTP OUTN RESP RESN RST RSTB T0 T1 T2 T3 second_integrator_network
 .ends second_integrator

@@ -1,4 +1,4 @@
-.subckt yermod VDD VSS VINP VINN VREFP VREFN IBIAS CLK DOUT
+.subckt yermod VDD VSS VINP VINN VREFP VREFN IBIAS CLK TRIM0 TRIM1 TRIM2 TRIM3 DOUT
 
 * BIAS AND REFERENCES
 Xbias VDD VSS IBIAS VREFP VREFN vcm ibop ibas ibdac ibota bias
@@ -7,7 +7,8 @@ Xbias VDD VSS IBIAS VREFP VREFN vcm ibop ibas ibdac ibota bias
 * The resonator resistors cross over: Rg from OUTP of the second integrator lands on VGN.
 Xint1 VDD VSS VINP VINN dacp dacn out1p out1n vgp vgn da dab vcm ibop ibas ibdac rst rstb
 + first_integrator
-Xint2 VDD VSS out1p out1n out2p out2n vgn vgp vcm ibota rst rstb second_integrator
+Xint2 VDD VSS out1p out1n out2p out2n vgn vgp vcm ibota rst rstb TRIM0 TRIM1 TRIM2 TRIM3
++ second_integrator
 
 * QUANTIZER AND FEEDBACK
 Xquant VDD VSS out2p out2n CLK DOUT db da dab quantizer

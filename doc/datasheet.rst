@@ -48,6 +48,9 @@ Pins
    * - CLK
      - digital in
      - 2.56 MHz, the comparator decides on the rising edge
+   * - TRIM[3:0]
+     - digital in
+     - static RC trim code k at 0 or VDD, which scales C2 and Rg by 0.80 + 0.05 k
    * - DOUT
      - digital out
      - bitstream, 1 when the loop filter output is positive, valid from about 1.5 ns after CLK rises
@@ -139,17 +142,17 @@ Performance
      - 72.0
      - 66.6
      - loop_int1, schematic
-   * - second OTA phase margin, differential and CMFB (deg)
+   * - second OTA phase margin at the corner's code, differential and CMFB (deg)
      - at least 45 and 45
-     - 71.8 and 71.3
-     - 71.0 and 74.6
-     - 73.4 and 68.0
+     - 74.1 and 74.3
+     - 74.6 and 77.5
+     - 74.7 and 70.2
      - loop_int2, schematic
-   * - second OTA loaded DC gain (dB)
+   * - second OTA loaded DC gain at the corner's code (dB)
      -
-     - 48.2
-     - 49.3
-     - 46.6
+     - 48.7
+     - 48.0
+     - 49.2
      - loop_int2, schematic
    * - start-up, CM of first and second integrator within 1%, worse clock timing (us)
      - at most 20
@@ -193,11 +196,12 @@ Performance
      -
      -
      - offset, extracted
-   * - SNDR, -6 dBFS near 1 kHz, mean of four 2^18-clock records, with noise (dB)
-     - at least 72 at ss_cold
-     - 72.15
-     - 72.23
-     - 68.99
+   * - SNDR, -6 dBFS near 1 kHz, mean of four 2^18-clock records, with noise, at the corner's
+       trim code (dB)
+     - at least 72
+     - 72.48
+     - 72.28
+     - 72.70
      - model, model
    * - model against transistors, DC transfer at +half and -half scale (% FS)
      - at most 1.5
@@ -207,9 +211,9 @@ Performance
      - model, model and extracted
    * - HD3 at -6 dBFS near 1 kHz (dBc), stretch
      - at most -90
-     - -94.4
-     - -102.2
-     - -80.6
+     - -103.1
+     - -99.9
+     - -100.7
      - model, model
    * - sinc3 testbench failures, unknown outputs after reset
      - 0 and 0
@@ -241,11 +245,11 @@ Performance
      - 2.03
      - 0.76
      - quantizer, schematic
-   * - second integrator direct-path gain, real part of v2/v1 at 100 kHz
+   * - second integrator direct-path gain, real part of v2/v1 at 100 kHz, corner's code
      - 0.169 to 0.206
-     - 0.186
-     - 0.190
-     - 0.180
+     - 0.188
+     - 0.193
+     - 0.183
      - loop_int2, schematic
    * - DAC switch on-resistance, worst (Ohm)
      -
@@ -258,9 +262,7 @@ The transistor SNDR at tt is judged on two 2048-clock records run side by side, 
 starting at 0 and 90 degrees and their spectra averaged. On the ideal loop this pair spreads by
 1.5 dB from start to start, as one 4096-clock record does, and reads 0.9 dB higher, because its
 noise sum starts at 6.25 kHz (``make tone-spread``). The specification's 72 dB is therefore
-judged on the model. The fast corner
-loses about 3 dB there, because its RC products are 25% short and the loop's coefficients grow
-with them. No trim recovers it.
+judged on the model, at each corner's trim code.
 
 .. figure:: tone_spectrum_tt.png
 
@@ -277,8 +279,10 @@ range, the assistant's residuals and its own cubic term, the input-referred nois
 Gaussian samples, the input offset, the DAC gain, the retiming delay, the NRZ DAC, the overload
 detector with its reset, and the 1-bit quantizer. The ``model`` bench of the sign-off takes every
 parameter from block simulations at its corner, the first integrator's from its extracted
-netlist, and compares the model's DC transfer with the transistors'. Each corner's parameters
-are committed in ``model/params`` (``make model-params``).
+netlist, and compares the model's DC transfer with the transistors'. Each corner's parameters, taken
+at its trim code, are committed in ``model/params`` (``make model-params``). The model takes the
+code as an input too. t2 and Rg C1 scale with c, and at a code change an added C2 unit joins with
+no charge while a removed one takes its charge with it.
 
 .. list-table::
    :header-rows: 1
@@ -299,14 +303,18 @@ are committed in ``model/params`` (``make model-params``).
      - 0.013
      - -0.001
      - 0.021
-   * - R2 C2 (us)
-     - 3.228
-     - 3.918
-     - 2.603
+   * - trim code
+     - 5
+     - 1
+     - 11
+   * - R2 C2 at that code (us)
+     - 3.367
+     - 3.370
+     - 3.439
    * - second integrator direct-path gain
-     - 0.185
-     - 0.189
-     - 0.178
+     - 0.186
+     - 0.192
+     - 0.182
    * - first opamp loop crossover (MHz)
      - 5.55
      - 6.24
@@ -332,13 +340,13 @@ are committed in ``model/params`` (``make model-params``).
      - 0.0035
      - 0.0045
    * - second OTA loop crossover (MHz)
-     - 7.98
-     - 7.38
-     - 8.38
+     - 7.34
+     - 6.49
+     - 7.90
    * - second OTA loaded DC gain (dB)
-     - 48.2
-     - 49.3
-     - 46.6
+     - 48.7
+     - 48.0
+     - 49.2
    * - retiming delay (ns)
      - 1.46
      - 2.46
@@ -346,10 +354,10 @@ are committed in ``model/params`` (``make model-params``).
    * - input-referred noise density (nV/rtHz)
      - 174
      - 172
-     - 181
+     - 183
 
 SNDR against input level comes from ``make model-sweep`` (``model/sweep_result.md``), with a
-65536-clock record of a 1.05 kHz tone for each level.
+65536-clock record of a 1.05 kHz tone for each level and each corner at its trim code.
 
 .. list-table::
    :header-rows: 1
@@ -360,19 +368,19 @@ SNDR against input level comes from ``make model-sweep`` (``model/sweep_result.m
      - dynamic range (dB)
      - overloads from (dBFS)
    * - tt
-     - 73.5
-     - -5
-     - 79.4
+     - 74.0
+     - -3
+     - 79.2
      - -1
    * - ss_cold
-     - 74.4
-     - -3
-     - 78.7
+     - 74.0
+     - -4
+     - 79.1
      - -1
    * - ff_hot
-     - 68.7
-     - -6
-     - 78.4
+     - 74.0
+     - -4
+     - 79.1
      - -1
 
 Below -50 dBFS the SNDR no longer falls dB for dB, because idle tones of the single-bit loop set
@@ -466,14 +474,14 @@ records are measured alike, with a coherent 1006 Hz tone, a Hann window and nois
      - SNDR (dB)
    * - bitstream, 262144 clocks
      - 2.56 MHz
-     - 72.06
+     - 72.61
    * - sinc3 output, 8192 samples of 16 bits
      - 80 kS/s
-     - 72.17
+     - 72.85
 
-The decimated record reads 0.11 dB above the bitstream. The droop lowers the shaped noise near
+The decimated record reads 0.24 dB above the bitstream. The droop lowers the shaped noise near
 the band edge, and the noise that aliases in from around 80 kHz adds most of that back. This is
-the single record that the main job draws, so the bitstream reads 0.09 dB below the model row of
+the single record that the main job draws, so the bitstream reads 0.13 dB above the model row of
 the performance table, which is the mean of four tones.
 
 The stock OpenROAD flow places and routes it on sky130hd (``scripts/flow.py``, ``make flow``)
@@ -554,6 +562,143 @@ The earlier bias cell, a mirror of IBIAS, read -0.4%, +9.9% and -11.7% without m
 ss_cold and ff_hot on a copy of this bench. The servo's gate follows VDD up during the ramp and slews down after it,
 which sets the settling time. The servo costs 3.5 uA of the supply current.
 
+RC trim
+-------
+
+The loop's RC products follow the res_high_po and MIM corners and the temperature, from 0.754 of
+nominal at ff_hot to 1.27 at ss_cold, while a single-bit loop wants them near 1.1. The second
+integrator therefore scales C2 and Rg together by c = 0.80 + 0.05 k, with the 4-bit code k on
+TRIM[3:0], so the loop runs at r c instead of r. C1 and the drawn first integrator are not
+touched, because a single-bit loop keeps its shape when t1 alone changes.
+
+- C2 is 16 fixed units of 0.26 pF and 1, 2, 4 and 8 trim units on each side, 20 units at c = 1.
+  Every unit, the fixed ones included, sits behind a small LVT transmission gate at ZP, and an
+  idle unit has its plates shorted. An idle unit is therefore cut off from ZP, and the gates'
+  channel capacitance at ZP grows with C2, so the direct path's gain stays within 1.2% over the
+  codes.
+- Rg is 16 fixed units of 180 kOhm and segments of 1, 2, 4 and 8 units at its v2 end, each
+  shorted by a transmission gate while its bit is low. No switch touches the first virtual ground.
+- The code is static. A code change moves charge between C2 units, and the model shows that a
+  step of one code during a -6 dBFS tone trips no overload and leaves no lasting error
+  (``model/trim_step_result.md``).
+
+The code that brings r c nearest 1.1 is found on a replica, the ``rc_tuner`` cell. Two Rg units
+charge C2's 16 fixed units and the trim units of the candidate code from VREFN towards VREFP for
+seven clocks, and a StrongARM compares the held voltage with the 11/15 tap of a res_high_po
+divider between the references. The tap is reached at r c = 1.105. The comparator decides twice
+with its inputs swapped, and a bit is dropped only when both decisions say that the replica fell
+short of the tap, so the comparator's offset of several mV can only keep a bit that lies within
+that offset of the target. With EN low the divider is cut and the comparator held in reset, and
+the cell draws below 1 nA. The ``trim_search`` bench runs the four steps of a successive
+approximation on the transistor cell, one code at a time, and times the replica's charge at the
+code that it finds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - bench
+   * - code found, nominal sample (the whole-modulator benches run at it)
+     - the table's
+     - 5
+     - 1
+     - 11
+     - trim_search, schematic
+   * - replica r c at that code, nominal sample
+     -
+     - 1.073
+     - 1.079
+     - 1.091
+     - trim_search, schematic
+   * - replica r c at the code found, 30 mismatch samples
+     - 1.0 to 1.2
+     - 1.070 to 1.126
+     - 1.075 to 1.083
+     - 1.086 to 1.135
+     - trim_search, schematic
+   * - codes found in those samples
+     -
+     - 5 and 6
+     - 1
+     - 11 and 12
+     - trim_search, schematic
+   * - second integrator t2 at the corner's code over 8 Ts
+     -
+     - 1.077
+     - 1.072
+     - 1.099
+     - loop_int2, schematic
+   * - direct-path gain at codes 0, 8 and 15 against code 4, worst (%)
+     - at most 2
+     - 1.14
+     - 0.66
+     - 1.21
+     - loop_int2, schematic
+   * - t2 at codes 0, 8 and 15 against code 4 times c, worst (%)
+     - at most 1
+     - 0.64
+     - 0.67
+     - 0.66
+     - loop_int2, schematic
+   * - second OTA phase margin at codes 0 and 15 (deg)
+     - at least 45
+     - 74.9 and 72.8
+     - 74.4 and 71.5
+     - 76.5 and 74.6
+     - loop_int2, schematic
+   * - second OTA CMFB phase margin at codes 0 and 15 (deg)
+     - at least 45
+     - 74.5 and 72.9
+     - 77.6 and 75.9
+     - 71.4 and 69.8
+     - loop_int2, schematic
+
+The whole-modulator benches set TRIM[3:0] to each corner's code from the table in
+``scripts/trim.py`` (``benches/trim_code.inc``, made by ``make trim-table``). The three corners
+have different temperatures, so the bench picks the code by temperature, and the ``trim_search``
+bench fails when the code that it finds at the nominal sample differs from the table's.
+
+The model gives the SNDR and HD3 at -6 dBFS near 1 kHz (mean of four 2^18-clock records) before
+the trim, at code 4 where C2 and Rg have their design values, and at each corner's code
+(``make model-sweep``, ``model/sweep_result.md``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code
+     - SNDR before (dB)
+     - HD3 before (dBc)
+     - SNDR after (dB)
+     - HD3 after (dBc)
+   * - tt
+     - 5
+     - 72.11
+     - -95.3
+     - 72.48
+     - -103.1
+   * - ss_cold
+     - 1
+     - 72.36
+     - -103.4
+     - 72.28
+     - -99.9
+   * - ff_hot
+     - 11
+     - 68.67
+     - -80.1
+     - 72.70
+     - -100.7
+
+The model's own best codes lie one step higher at every corner (72.69, 72.46 and 72.76 dB at codes
+6, 2 and 12 in scratch runs of four records), so the tuner's target could move up by half a step.
+We kept it at r c = 1.105, where the replica's 90 mismatch samples keep 0.065 of room to the upper
+limit of the tuned range.
+
 Supply and reference sequence
 -----------------------------
 
@@ -603,5 +748,9 @@ Known limits
 - An overload shows in the bitstream only as full-scale codes, with no flag for a reset.
 - The model leaves out the second OTA's output current limit, so it recovers from overloads that
   would lock the transistor loop without the detector.
-- The fast corner's SNDR is about 3 dB short of the slow corner's, because its RC products are
-  25% short.
+- The model's SNDR at -6 dBFS clears 72 dB by 0.28 dB at ss_cold, with the trim. Neither the
+  opamps' gain (80 dB in both changes it by at most 0.3 dB) nor the trim code limits it, because
+  the loop alone tops out near 72.7 to 73.0 dB and the noise takes 0.4 to 0.55 dB.
+- The rc_tuner cell and its search are characterised on their own. The logic that runs the
+  search after reset, and the tuner's place in the top cell, come next, so the code is set on
+  TRIM[3:0] today.

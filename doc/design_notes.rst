@@ -270,6 +270,60 @@ Direct path short by the OTA's own 1/gm
    corners. The ideal-loop element values in ``model/loop.py`` keep 112.5 kOhm, because they
    stand for the gain that the loop needs.
 
+Direct path moved with the trim code
+   The first trimmed network put each C2 trim unit behind an LVT transmission gate at ZP (W 0.5
+   and 1 um a unit, L 0.5 um) and kept the 16 fixed units wired straight to ZP. The direct-path
+   gain then read 0.1843, 0.1868, 0.1885 and 0.1905 at codes 0, 4, 8 and 15 at tt, 2.17% off
+   code 4 at ff_hot (``loop_int2``), and ten times wider gates made it 7.2% at tt. A gate held on
+   by a static code puts its channel capacitance from ZP to AC ground, which takes part of the Rz
+   current and raises the real part of the feedback by about Rz Cp/C2, and Cp grew with every
+   unit switched in. The OTA's own loss, about (1 + CL/C2)/gm, also falls as C2 grows. The gates
+   are now the smallest that the kit allows (0.42/0.15 um NMOS and 0.42/0.35 um PMOS a unit), and
+   the fixed units sit behind the same gate, held on, so Cp grows in step with C2. The worst
+   distance from code 4 is now 1.14%, 0.66% and 1.21% at tt, ss_cold and ff_hot.
+
+LVT PMOS of 0.15 um
+   The first Rg segment switches used ``pfet_01v8_lvt`` with L = 0.15 um, and ngspice stopped
+   with "could not find a valid modelname". The kit's LVT PMOS starts at L = 0.35 um.
+
+RC tuner
+--------
+
+Comparator wrong at the default reltol
+   The tuner's first StrongARM (W 4, L 1 um tail, fast fall) gave the same answer for inputs of
+   -46 and +46 mV at ff_hot under ``reltol=1e-3``, and erred at 10 to 30 mV on ideal inputs.
+   ``reltol=1e-4`` mended that one. The final comparator (below) decides correctly at 1e-3, and
+   1e-4 gave the same decisions to 0.1 mV at every corner for a third more CPU, so the bench
+   keeps the default.
+
+Wrong decisions up to 63 mV under mismatch
+   In the first 30-sample runs, 9 of 90 samples tuned outside 1.0 to 1.2 (r c from 0.86 to 1.28).
+   The tail's fall kicked both gates by about 200 mV, and they settled unevenly through the
+   mismatched swap switches, while the latch's offset sat behind a weak input pair. A slow tail
+   (W 0.42, L 1 um), a W 2 L 0.5 um pair, L = 0.5 um latch devices, W = 2 um swap switches and 16
+   MIM units on the tap mended it.
+
+Comparison operators in the bench's control block
+   ``let x = a > b`` in an ngspice control block redirects output, so the decisions came out as
+   raw voltages. The deck uses ``gt`` and ``lt``. A vector made after an ``op`` is not visible
+   after the next ``tran`` either, so every level is measured inside its own transient.
+
+Tuned code on the edge between two codes at tt
+   With an 8/11 tap the search's threshold lay at r c = 1.124, and with the final C2 switches
+   code 6 read 1.1244 at tt, so the nominal code moved between 5 and 6 with any small change of
+   the cell (``trim_search`` at tt). An 11/15 tap puts the threshold at r c = 1.105, at least 1.3%
+   from the nearest code at every corner, and the codes are 5, 1 and 11 at tt, ss_cold and
+   ff_hot.
+
+Comparator offset pulled the tuned RC low
+   The comparator's own offset is several mV (3.7 to over 10 mV at ss_cold seeds), while a code
+   step moves the held voltage by about 3.3 mV per 1% of RC. With a bit kept only when both
+   swapped decisions agreed that the replica passed the tap, every step that the offset decided
+   dropped its bit, and 19 of 30 samples at ss_cold ended one code low, down to r c = 1.012
+   (``signoff sim signoff/yermod.toml trim_search --corner tt,ss_cold,ff_hot --samples 30``).
+   A bit is now dropped only when both decisions agree that the replica fell short, so a
+   disagreement keeps it. The 90 samples read 1.070 to 1.135, centred on the target.
+
 Crossings
 ---------
 
@@ -329,6 +383,18 @@ same crossings (``make crossings`` limited to those benches), and every row held
 tracking error stayed within -0.77 to +0.78%, the servo's margin at 64.9 degrees or more and its
 settling at 13.0 us or less, the assistant drive lag at 1.42 ns or less and the direct-path
 gain between 0.179 and 0.189. The whole-modulator benches were not run at the crossings again.
+
+Trim codes at the crossings
+   The trim search and ``loop_int2`` ran at the crossings after the trim was added
+   (``signoff sim signoff/yermod.toml trim_search loop_int2 --corner ff_hot --at vdd=1.62
+   --samples 0`` and ``signoff sim signoff/crossings/yermod.toml trim_search loop_int2 --corner
+   ff_rc_high,ss_rc_low --samples 0``). The search found code 11 (r c 1.094) at ff_hot with
+   1.62 V, code 0 (1.118) with RC high and code 13 (1.068) with RC low, and every trim row of
+   ``loop_int2`` held (direct path within 1.19% of code 4, margins from 69.9 degrees). The benches
+   pick their code by temperature, and the crossing corners share their temperatures with ff_hot
+   and ss_cold, so the whole-modulator benches run there at codes 11 and 1, not at the codes that
+   the tuner finds. With RC high and code 11, t2 reads 5.85 us, 1.87 times 8 Ts, so those
+   crossings now test the loop far off its trimmed point.
 
 Simulation cost
 ---------------
@@ -666,7 +732,25 @@ HD3 at the fast corner
    stretch row, and -97.3 and -99.6 dBc at tt and ss_cold. With ideal opamps and both cubic
    terms removed it still reads -77.9 dBc, so the third harmonic comes from the single-bit loop
    itself, whose coefficients grow as the RC products fall 25%, and not from a circuit's
-   nonlinearity. The row is a stretch row and stays listed as unmet.
+   nonlinearity. The row was a stretch row and stayed listed as unmet until the RC trim, which
+   brings it to -103.1, -99.9 and -100.7 dBc at the corners' codes 5, 1 and 11 (model bench in
+   the sign-off).
+
+Parameters taken at old codes
+   The first trim table read codes 6, 1 and 13, and the search on the transistor replica then
+   found 5, 1 and 11. Parameters measured at the old codes were scaled to the new ones in the
+   sweep without any error. The model bench fails unless ``model_int2`` ran at its corner's
+   code, and a test now fails when the ``trim_code`` of a committed ``model/params`` file
+   differs from the table.
+
+Two builds of the model at once
+   ``model.trim_step`` beside ``make model-sweep`` failed with "Permission denied
+   build/model/obj/model", because both rebuilt the Verilator binary in one folder. The model is
+   built once before such runs, or each run gets its own build folder.
+
+Charge sharing lost in the trace
+   The test of a code step read x2 from the model's trace, written with ``%g``, whose six digits
+   cannot show the shared charge to 1e-6. The trace now prints ten digits.
 
 Half a clock missing at the start
    The first model began its first clock at the first edge, while the transistor benches run half

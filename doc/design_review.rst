@@ -279,8 +279,9 @@ The signed-off modulator was read and run against the plan, with overload and st
 are not in the benches, a clean-clone run of the two README commands, a numpy reference of the
 decimator and a cost profile of one whole-modulator clock. The plan's new section on the work
 beyond the specification was then reviewed by one fresh reviewer with only the specification and
-the plan. Findings 31 and 33 to 37 concern the RC calibration, which is not built yet, and each
-of them says what covers it until then.
+the plan. Findings 31 and 33 to 37 concern the RC calibration. The trim, its replica and its
+search on transistors are built, and findings 31, 33, 34 and 37 name the rows that cover them.
+The tuner's logic and its reset input come next, so finding 35 is still open.
 
 .. list-table::
    :header-rows: 1
@@ -308,7 +309,8 @@ of them says what covers it until then.
      - high
      - A 4-bit trim of C2 and Rg, with a replica of the second integrator's RC and a search that
        finds the code.
-     - Not built yet. ``model_hd3`` stays in ``signoff/pending`` with its figure at ff_hot.
+     - The model bench at each corner's code, with the project row ``model_sndr_trimmed`` (at
+       least 72 dB at tt, ss_cold and ff_hot) and the locked ``model_hd3``.
    * - 32
      - The assistant DAC current follows IBIAS, about 14% off VREF/R1 at ss_cold and ff_hot, which
        set most of the 18.5 mV worst virtual-ground swing.
@@ -323,15 +325,18 @@ of them says what covers it until then.
        current, so (Rz/R2)(t2/Ts) becomes 1.5 x 1.55 r at every code (70.1 dB at ss_cold).
      - high
      - Every unused C2 unit is cut off from ZP.
-     - RC calibration, not built yet. The direct-path row ``int2_direct_gain`` that will hold the
-       codes exists now at the one untrimmed code.
+     - ``int2_direct_trim``: the direct-path gain at codes 0, 8 and 15 within 2% of its value at
+       code 4, at every corner (``loop_int2``). The planted fault ``c2_unit_left_on_zp`` leaves the
+       idle units on ZP, and that row catches it.
    * - 34
      - A trim of C1 instead would load the first virtual ground with the unused units (5 to 10
        degrees of margin at ff_hot) and leave the stage-1 assistant delivering Cc/C1 of the wrong
        C1.
      - high
      - C1 stays fixed, and only C2 and Rg are trimmed, by the same factor.
-     - RC calibration, not built yet.
+     - The first integrator is unchanged, so ``int1_alone`` and ``loop_int1`` hold as before.
+       The second OTA's margins at codes 0 and 15 have rows of their own
+       (``int2_phase_margin_code0`` and ``_code15``, and their CMFB twins).
    * - 35
      - Nothing starts the tuner. A search run during the supply ramp reads the replica slow and
        ends at code 0 (59 dB at ff_hot), while every start-up row still passes.
@@ -353,7 +358,9 @@ of them says what covers it until then.
      - medium
      - A 4-bit trim in steps of 0.05, the comparator's inputs swapped between two decisions, and
        the replica drawn beside C2.
-     - RC calibration, not built yet.
+     - ``trim_rc``: the search on the transistor replica and comparator lands r c within 1.0 to
+       1.2 in 30 mismatch samples at every corner (``trim_search``). When the two swapped
+       decisions disagree, the bit is kept. The replica is not drawn yet.
    * - 38
      - The main job wrote ``doc/model_spectrum_tt.png``, a committed file, so a new user's first
        run left the clone modified.

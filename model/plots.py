@@ -1,5 +1,5 @@
-"""Datasheet plots from the model: -6 dBFS spectra, SNDR against level, and the first virtual
-ground with and without the assistant."""
+"""Datasheet plots from the model at each corner's trim code: -6 dBFS spectra, SNDR against
+level, and the first virtual ground with and without the assistant."""
 
 import argparse
 import re
@@ -14,7 +14,7 @@ import numpy as np
 
 from model import run as model_run
 from model.sweep import CORNERS
-from scripts import spectrum
+from scripts import spectrum, trim
 
 DOC = model_run.ROOT / "doc"
 TRACE_CLOCKS = 128
@@ -24,11 +24,13 @@ TRACE_SHOWN = 8
 def spectra(binary, folder, png):
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     for corner in CORNERS:
-        sndr, _, record = model_run.tone(binary, model_run.PARAMS / f"{corner}.txt", folder)
+        code = trim.corner_code(corner)
+        sndr, _, record = model_run.tone(binary, model_run.PARAMS / f"{corner}.txt", folder,
+                                         code=code)
         power = spectrum.power_spectrum(record, model_run.TONE_CLOCKS)
         frequency = np.arange(power.size) * model_run.FCLK / model_run.TONE_CLOCKS
         axes.semilogx(frequency[1:], 10 * np.log10(power[1:] / 0.5 + 1e-20), linewidth=0.5,
-                      label=f"{corner}, SNDR {sndr:.1f} dB")
+                      label=f"{corner}, code {code}, SNDR {sndr:.1f} dB")
     axes.axvline(20e3, color="grey", linestyle="--", linewidth=0.7)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("power (dBFS)")
@@ -57,7 +59,8 @@ def level_plot(table, png):
     levels, values = read_sweep_table(table)
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     for index, corner in enumerate(CORNERS):
-        axes.plot(levels, values[:, index], marker=".", linewidth=0.8, label=corner)
+        axes.plot(levels, values[:, index], marker=".", linewidth=0.8,
+                  label=f"{corner}, code {trim.corner_code(corner)}")
     axes.axhline(72, color="grey", linestyle="--", linewidth=0.7)
     axes.set_xlabel("input level (dBFS)")
     axes.set_ylabel("SNDR in 20 kHz (dB)")
@@ -78,8 +81,8 @@ def ground_plot(binary, folder, png):
         model_run.write_params(path, values)
         trace = Path(folder) / f"trace_{name.split()[0]}.txt"
         model_run.run(binary, path, TRACE_CLOCKS, Path(folder) / "ground_bits.txt",
-                      dc=model_run.FULL_SCALE / 2, trace=trace)
-        time, _, ground, _ = np.loadtxt(trace, unpack=True)
+                      dc=model_run.FULL_SCALE / 2, trace=trace, code=trim.corner_code("tt"))
+        time, _, ground, _, _ = np.loadtxt(trace, unpack=True)
         shown = time >= time[-1] - TRACE_SHOWN / model_run.FCLK
         peak = np.max(np.abs(ground[time > 32 / model_run.FCLK])) * 1e3
         axes.plot((time[shown] - time[shown][0]) * 1e6, ground[shown] * 1e3, linewidth=0.8,

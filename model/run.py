@@ -71,17 +71,40 @@ def run(binary, params, clocks, out, **stimulus):
     return run_counted(binary, params, clocks, out, **stimulus)[0]
 
 
-def run_counted(binary, params, clocks, out, dc=0.0, amplitude=0.0, tone_hz=1e3, trace=None):
-    """The bitstream and the number of clocks in which the overload detector tripped."""
+def run_counted(binary, params, clocks, out, dc=0.0, amplitude=0.0, tone_hz=1e3, trace=None,
+                code=None, step=None):
+    """The bitstream and the number of clocks in which the overload detector tripped.
+
+    `code` is the trim code to start at, the params' own trim_code when None, and `step` is
+    (code, clock) to change it to at that clock.
+    """
     command = [str(binary), f"+params={params}", f"+clocks={clocks}", f"+out={out}",
                f"+dc={dc!r}", f"+amp={amplitude!r}", f"+hz={tone_hz!r}"]
     if trace is not None:
         command.append(f"+trace={trace}")
+    if code is not None:
+        command.append(f"+trim={checked_code(code)}")
+    if step is not None:
+        command += [f"+trim_step={checked_code(step[0])}", f"+trim_step_clock={int(step[1])}"]
     result = subprocess.run(command, capture_output=True, text=True)
     summary = re.search(r"model_tb: (\d+) clocks, (\d+) detector trips", result.stdout)
     if result.returncode != 0 or summary is None or int(summary.group(1)) != clocks:
         raise ModelError(f"model run failed: {' '.join(command)}\n{result.stdout}{result.stderr}")
     return read_bits(out, clocks), int(summary.group(2))
+
+
+def checked_code(code):
+    if int(code) != code or not 0 <= code <= 15:
+        raise ModelError(f"trim code {code} is outside 0 to 15")
+    return int(code)
+
+
+def params_code(path):
+    """The trim code at which a params file's t2_s and tg_s were measured."""
+    params = read_params(path)
+    if "trim_code" not in params:
+        raise ModelError(f"{path}: no trim_code")
+    return checked_code(params["trim_code"])
 
 
 def read_bits(path, clocks):
@@ -91,23 +114,26 @@ def read_bits(path, clocks):
     return np.array([1.0 if bit == "1" else -1.0 for bit in text])
 
 
-def tone(binary, params, folder, level_dbfs=-6.0, clocks=TONE_CLOCKS, tone_bin=TONE_BIN, out=None):
+def tone(binary, params, folder, level_dbfs=-6.0, clocks=TONE_CLOCKS, tone_bin=TONE_BIN, out=None,
+         code=None):
     """SNDR and HD3 of a coherent tone, and the bitstream; the model's output file is `out`."""
     amplitude = FULL_SCALE * 10 ** (level_dbfs / 20)
     tone_hz = tone_bin * FCLK / clocks
     out = out or Path(folder) / f"tone_{level_dbfs:+.1f}.txt"
-    bits = run(binary, params, TONE_SETTLE + clocks, out, amplitude=amplitude, tone_hz=tone_hz)
+    bits = run(binary, params, TONE_SETTLE + clocks, out, amplitude=amplitude, tone_hz=tone_hz,
+               code=code)
     record = bits[TONE_SETTLE:]
     return sndr_db(record, clocks, FCLK, tone_bin), harmonic_dbc(record, clocks, tone_bin), record
 
 
-def tone_set(binary, params, folder, level_dbfs=-6.0, bins=ROW_BINS):
+def tone_set(binary, params, folder, level_dbfs=-6.0, bins=ROW_BINS, code=None):
     """Mean SNDR and HD3 in dB over one record a tone, and each record's SNDR.
 
     Single records near 1 kHz spread by about 0.5 dB from tone to tone, so the row takes the
     mean of four.
     """
-    results = [tone(binary, params, folder, level_dbfs, tone_bin=tone_bin)[:2] for tone_bin in bins]
+    results = [tone(binary, params, folder, level_dbfs, tone_bin=tone_bin, code=code)[:2]
+               for tone_bin in bins]
     sndr = [result[0] for result in results]
     return float(np.mean(sndr)), float(np.mean([result[1] for result in results])), sndr
 
@@ -123,10 +149,12 @@ def main(argv=None):
     bits.add_argument("--tone-hz", type=float, default=1e3)
     bits.add_argument("--params", default=str(PARAMS / "tt.txt"))
     bits.add_argument("--build", default=str(ROOT / "build" / "model"))
+    bits.add_argument("--code", type=int, help="trim code, the params' own by default")
     tone_parser = commands.add_parser("tone", help="SNDR and HD3 of the -6 dBFS tone, and its spectrum")
     tone_parser.add_argument("--params", default=str(PARAMS / "tt.txt"))
     tone_parser.add_argument("--build", default=str(ROOT / "build" / "model"))
     tone_parser.add_argument("--plot", help="PNG of the spectrum")
+    tone_parser.add_argument("--code", type=int, help="trim code, the params' own by default")
     copy = commands.add_parser("params", help="copy a model bench's parameters with a note")
     copy.add_argument("source")
     copy.add_argument("target")
@@ -135,6 +163,7 @@ def main(argv=None):
 
     if args.command == "params":
         try:
+            params_code(args.source)
             write_params(args.target, read_params(args.source), note=args.note)
         except (ModelError, OSError) as error:
             print(f"ERROR: {error}", file=sys.stderr)
@@ -144,12 +173,14 @@ def main(argv=None):
     if args.command == "tone":
         try:
             binary = build(args.build)
-            sndr, hd3, record = tone(binary, args.params, Path(args.build))
+            sndr, hd3, record = tone(binary, args.params, Path(args.build), code=args.code)
+            code = params_code(args.params) if args.code is None else args.code
         except (ModelError, OSError) as error:
             print(f"ERROR: {error}", file=sys.stderr)
             return 1
-        print(f"model, {Path(args.params).stem}: SNDR {sndr:.2f} dB, HD3 {hd3:.1f} dBc, "
-              f"-6 dBFS at {TONE_BIN * FCLK / TONE_CLOCKS:.0f} Hz, {TONE_CLOCKS} clocks")
+        print(f"model, {Path(args.params).stem} at trim code {code}: SNDR {sndr:.2f} dB, "
+              f"HD3 {hd3:.1f} dBc, -6 dBFS at {TONE_BIN * FCLK / TONE_CLOCKS:.0f} Hz, "
+              f"{TONE_CLOCKS} clocks")
         if args.plot:
             from scripts.plot_spectrum import plot_record
             Path(args.plot).parent.mkdir(parents=True, exist_ok=True)
@@ -162,7 +193,7 @@ def main(argv=None):
         binary = build(args.build)
         amplitude = 0.0 if args.tone_dbfs is None else FULL_SCALE * 10 ** (args.tone_dbfs / 20)
         run(binary, args.params, args.clocks, args.out, dc=args.dc * FULL_SCALE,
-            amplitude=amplitude, tone_hz=args.tone_hz)
+            amplitude=amplitude, tone_hz=args.tone_hz, code=args.code)
     except (ModelError, OSError) as error:
         print(f"ERROR: {error}", file=sys.stderr)
         return 1

@@ -1,12 +1,16 @@
-"""SNDR against input level and the -6 dBFS spectra of the model at each corner's parameters."""
+"""SNDR against input level at each corner's trim code, and the -6 dBFS figures before and after
+the trim."""
 
 import argparse
 import sys
+import textwrap
 from pathlib import Path
 
 import numpy as np
 
 from model import run as model_run
+from model.loop import CORNERS as LOOP_CORNERS
+from scripts import trim
 from scripts.spectrum import SpectrumError, sndr_db
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -14,9 +18,11 @@ LEVELS = tuple(range(-80, -10, 5)) + tuple(range(-10, 1))   # dBFS
 SWEEP_CLOCKS = 1 << 16
 SWEEP_BIN = 27                                              # 1.055 kHz
 OVERLOAD_DROP = 6.0                                         # dB below the straight line
+UNTRIMMED_CODE = 4                                          # c = 1.00, the loop before the trim
+WIDTH = 100
 
 
-def sweep(binary, params, folder):
+def sweep(binary, params, folder, code=None):
     """(level, SNDR, detector trips) for every level."""
     rows = []
     for level in LEVELS:
@@ -24,7 +30,7 @@ def sweep(binary, params, folder):
         tone_hz = SWEEP_BIN * model_run.FCLK / SWEEP_CLOCKS
         out = Path(folder) / f"sweep_{level:+d}.txt"
         bits, trips = model_run.run_counted(binary, params, model_run.TONE_SETTLE + SWEEP_CLOCKS,
-                                            out, amplitude=amplitude, tone_hz=tone_hz)
+                                            out, amplitude=amplitude, tone_hz=tone_hz, code=code)
         try:
             value = sndr_db(bits[model_run.TONE_SETTLE:], SWEEP_CLOCKS, model_run.FCLK, SWEEP_BIN)
         except SpectrumError:
@@ -50,6 +56,10 @@ def summary(rows):
             "dynamic_range_db": intercept, "overload_dbfs": overload, "trip_dbfs": tripped}
 
 
+def level_text(level):
+    return "never" if level is None else f"{level}"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--build", default=str(model_run.ROOT / "build" / "model"))
@@ -59,32 +69,51 @@ def main(argv=None):
     work = Path(args.build) / "runs"
     work.mkdir(parents=True, exist_ok=True)
 
-    lines = ["# Model SNDR against level", "",
-             "Made by `make model-sweep` (model/sweep.py) from the parameters in model/params,",
-             f"a {SWEEP_CLOCKS}-clock record for each level of a tone on bin {SWEEP_BIN}, and the",
-             f"mean of {len(model_run.ROW_BINS)} records of {model_run.TONE_CLOCKS} clocks near 1 kHz "
-             "for the -6 dBFS columns, as the model bench takes it.", ""]
-    table = ["| level (dBFS) | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
     results = {}
     for corner in CORNERS:
         params = model_run.PARAMS / f"{corner}.txt"
-        results[corner] = sweep(binary, params, work)
-        sndr, hd3, _ = model_run.tone_set(binary, params, work)
-        results[corner + "_tone"] = (sndr, hd3)
+        code = trim.corner_code(corner)
+        results[corner] = sweep(binary, params, work, code=code)
+        results[corner + "_before"] = model_run.tone_set(binary, params, work, code=UNTRIMMED_CODE)
+        results[corner + "_after"] = model_run.tone_set(binary, params, work, code=code)
+
+    lines = ["# Model SNDR against level", "", textwrap.fill(
+        "Made by `make model-sweep` (model/sweep.py) from the parameters in model/params, with "
+        "each corner at its own trim code from scripts/trim.py. Each level is one "
+        f"{SWEEP_CLOCKS}-clock record of a tone on bin {SWEEP_BIN} (1.055 kHz). The -6 dBFS "
+        f"figures are the mean of {len(model_run.ROW_BINS)} records of {model_run.TONE_CLOCKS} "
+        "clocks near 1 kHz, as the model bench takes them.", WIDTH), ""]
+    lines += ["| level (dBFS) | " + " | ".join(f"{corner}, code {trim.corner_code(corner)}"
+                                               for corner in CORNERS) + " |",
+              "|---|" + "---|" * len(CORNERS)]
     for index, level in enumerate(LEVELS):
         cells = [f"{results[corner][index][1]:.1f}" + ("*" if results[corner][index][2] else "")
                  for corner in CORNERS]
-        table.append(f"| {level} | " + " | ".join(cells) + " |")
-    lines += table + ["", "A star marks a level at which the overload detector tripped.", ""]
+        lines.append(f"| {level} | " + " | ".join(cells) + " |")
+    lines += ["", "A star marks a level at which the overload detector tripped.", ""]
+
     lines += ["| corner | peak SNDR (dB) | at (dBFS) | dynamic range (dB) | overloads from (dBFS) "
-              "| detector trips from (dBFS) | SNDR at -6 dBFS (dB) | HD3 at -6 dBFS (dBc) |",
-              "|---|---|---|---|---|---|---|---|"]
+              "| detector trips from (dBFS) |", "|---|---|---|---|---|---|"]
     for corner in CORNERS:
         figures = summary(results[corner])
-        sndr, hd3 = results[corner + "_tone"]
         lines.append(f"| {corner} | {figures['peak_sndr_db']:.1f} | {figures['peak_level_dbfs']:.0f} "
-                     f"| {figures['dynamic_range_db']:.1f} | {figures['overload_dbfs']} "
-                     f"| {figures['trip_dbfs']} | {sndr:.2f} | {hd3:.1f} |")
+                     f"| {figures['dynamic_range_db']:.1f} | {level_text(figures['overload_dbfs'])} "
+                     f"| {level_text(figures['trip_dbfs'])} |")
+
+    lines += ["", "## Before and after the trim", "", textwrap.fill(
+        f"Before is code {UNTRIMMED_CODE} (c = {trim.factor(UNTRIMMED_CODE):.2f}), which stands for "
+        "the untrimmed C2 and Rg, and after is the corner's own code. Both run on the same "
+        "parameters, measured at the corner's code, with t2 and Rg C1 scaled by the code's factor. "
+        "The RC factor r of each corner is the one in model/loop.py.", WIDTH), "",
+              "| corner | r | code | c | r c | SNDR before (dB) | HD3 before (dBc) "
+              "| SNDR after (dB) | HD3 after (dBc) |", "|---|---|---|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        code = trim.corner_code(corner)
+        r = LOOP_CORNERS[corner][0]
+        before, after = results[corner + "_before"], results[corner + "_after"]
+        lines.append(f"| {corner} | {r:.3f} | {code} | {trim.factor(code):.2f} "
+                     f"| {r * trim.factor(code):.3f} | {before[0]:.2f} | {before[1]:.1f} "
+                     f"| {after[0]:.2f} | {after[1]:.1f} |")
     Path(args.out).write_text("\n".join(lines) + "\n")
     np.savez(Path(args.build) / "sweep.npz",
              **{corner: np.array(results[corner]) for corner in CORNERS})

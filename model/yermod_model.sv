@@ -6,18 +6,22 @@ module yermod_model #(
     input  real  vin_dc,      // V differential
     input  real  vin_amp,     // V peak differential
     input  real  vin_hz,
+    input  logic [3:0] trim,  // C2 and Rg trim code, taken at each rising edge of clk
     output logic dout,        // 1 while the DAC feeds back -full scale
     output logic tripped      // the detector reset the integrators in the last clock
 );
     // PARAMETERS, READ FROM +params=FILE
     // Every one must be set there, so the values below only document their size.
-    localparam int PARAMETERS = 23;
+    localparam int PARAMETERS = 24;
+    localparam int TRIM_FIXED = 16;   // C2 and Rg units at code 0
+    localparam int TRIM_NOMINAL = 20; // units at c = 1
     real fclk_hz = 2.56e6;
     real full_scale_v = 0.9;
     real t1_s = 2.025e-6;         // R1 C1
     real dac_gain = 1.0;          // DAC path against the input path
-    real tg_s = 48.6e-6;          // Rg C1
-    real t2_s = 3.12e-6;          // R2 C2
+    real tg_s = 48.6e-6;          // Rg C1 at trim_code
+    real t2_s = 3.12e-6;          // R2 C2 at trim_code
+    real trim_code = 4.0;         // code at which t2_s and tg_s were measured
     real rz_ratio = 0.1875;       // Rz / R2
     real ugf_hz = 15e6;           // first opamp with its real loads
     real a0_db = 70.0;
@@ -43,12 +47,15 @@ module yermod_model #(
     real x2;         // second integrator's capacitor
     real lag;        // v1 through the second OTA's bandwidth
     real v2;         // comparator input
+    int code;        // trim code in use
+    real t2;         // R2 C2 at that code
+    real tg;         // Rg C1 at that code
     longint unsigned clocks;
     logic decision;
     logic [63:0] random_state;
     real spare_gauss;
     logic has_spare;
-    int trace_fd;             // every step of v1, vg and v2 with +trace=FILE
+    int trace_fd;             // every step of v1, vg, v2 and x2 with +trace=FILE
 
     function automatic real uniform();
         random_state = random_state ^ (random_state << 13);
@@ -100,6 +107,7 @@ module yermod_model #(
                 "dac_gain": dac_gain = value;
                 "tg_s": tg_s = value;
                 "t2_s": t2_s = value;
+                "trim_code": trim_code = value;
                 "rz_ratio": rz_ratio = value;
                 "ugf_hz": ugf_hz = value;
                 "a0_db": a0_db = value;
@@ -124,6 +132,24 @@ module yermod_model #(
         $fclose(fd);
         if (found != PARAMETERS)
             $fatal(1, "yermod_model: %s sets %0d parameters, %0d needed", path, found, PARAMETERS);
+        if (trim_code < 0.0 || trim_code > 15.0 || trim_code != $floor(trim_code))
+            $fatal(1, "yermod_model: trim_code %g in %s is not a code from 0 to 15", trim_code, path);
+    endtask
+
+    function automatic real trim_factor(input int k);
+        return real'(TRIM_FIXED + k) / real'(TRIM_NOMINAL);
+    endfunction
+
+    // CODE CHANGE
+    // An added C2 unit joins with zero charge, as its plates are shorted while idle, and a removed
+    // unit leaves with its own charge. With binary-weighted units the units that stay are the
+    // fixed ones and the bits set in both codes. Rg follows at once.
+    task automatic set_code(input int next, input logic share);
+        if (share)
+            x2 = x2 * real'(TRIM_FIXED + (code & next)) / real'(TRIM_FIXED + next);
+        code = next;
+        t2 = t2_s * trim_factor(code) / trim_factor($rtoi(trim_code));
+        tg = tg_s * trim_factor(code) / trim_factor($rtoi(trim_code));
     endtask
 
     // START: the transistor benches' stated initial state
@@ -162,7 +188,7 @@ module yermod_model #(
         a0 = 10.0 ** (a0_db / 20.0);
         a2 = 10.0 ** (ota2_a0_db / 20.0);
         wu = 6.283185307179586 * ugf_hz;
-        leak = wu + 2.0 / t1_s + 1.0 / tg_s;
+        leak = wu + 2.0 / t1_s + 1.0 / tg;
         settle = $exp(-leak * step);
         follow = 1.0 - $exp(-6.283185307179586 * ota2_ugf_hz * step);
         noise_rms = noise_v_rthz * $sqrt(0.5 / step);
@@ -189,10 +215,10 @@ module yermod_model #(
                 // dv1/dt = wu (vg + c3 vg^3 - v1/a0) + assistant, so vg = q - v1 relaxes at wu
                 assist = ((1.0 + assist_error) * (vin + assist_cubic * vin * vin * vin)
                           + (1.0 + assist_dac_error) * dac) / t1_s;
-                drive = (vin + offset_v + noise_rms * gauss() + dac) / t1_s - v2 / tg_s;
+                drive = (vin + offset_v + noise_rms * gauss() + dac) / t1_s - v2 / tg;
                 target = (drive - assist - wu * (opamp_cubic * vg * vg * vg - v1 / a0)) / leak;
                 vg_mean = target + (vg - target) * (1.0 - settle) / (leak * step);
-                q = q + step * (drive - vg_mean * (2.0 / t1_s + 1.0 / tg_s));
+                q = q + step * (drive - vg_mean * (2.0 / t1_s + 1.0 / tg));
                 vg = target + (vg - target) * settle;
                 v1 = q - vg;
                 if (v1 > v1_range_v || v1 < -v1_range_v) begin
@@ -202,13 +228,14 @@ module yermod_model #(
                 end
 
                 // second integrator: C2 through R2, the direct Rz path through the OTA's bandwidth
-                x2 = x2 + step * (v1 - x2 / a2) / t2_s;
+                x2 = x2 + step * (v1 - x2 / a2) / t2;
                 lag = lag + (v1 - lag) * follow;
                 v2 = clip(x2 + rz_ratio * lag, v2_range_v);
             end
 
             if (trace_fd != 0)
-                $fwrite(trace_fd, "%g %g %g %g\n", time_s + 0.5 * step, v1, vg, v2);
+                $fwrite(trace_fd, "%.10g %.10g %.10g %.10g %.10g\n", time_s + 0.5 * step,
+                        v1, vg, v2, x2);
         end
     endtask
 
@@ -222,14 +249,21 @@ module yermod_model #(
         logic trip;
 
         period = 1.0 / fclk_hz;
-        if (clocks == 0)
+        if (clocks == 0) begin
+            set_code(int'(trim), 1'b0);
             integrate(0.0, STEPS / 2, -full_scale_v, -full_scale_v, STEPS);
+        end
 
         dac_old = decision ? -full_scale_v : full_scale_v;
         decision = (v2 >= 0.0);
         dac_new = decision ? -full_scale_v : full_scale_v;
         trip = (v1 > detector_v) || (v1 < -detector_v);
         tripped = trip;
+
+        // a new code switches after the comparator has decided on this edge
+        if (int'(trim) != code)
+            set_code(int'(trim), 1'b1);
+
         integrate((real'(clocks) + 0.5) * period, STEPS, dac_old, dac_new,
                   trip ? $rtoi(reset_from * STEPS) : STEPS);
         clocks = clocks + 1;

@@ -1,6 +1,7 @@
 """Bench decks run by the project's own sign-off commands: each deck with the corner's header and
 the sign-off netlist, in its own folder, one ngspice process a deck."""
 
+import argparse
 import math
 import os
 import re
@@ -12,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 CELLS = ("first_integrator", "second_integrator", "quantizer", "feedback_dac", "bias",
-         "overload_detector")
+         "overload_detector", "rc_tuner")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 
@@ -129,3 +130,23 @@ def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def bench_main(description, run, errors, argv=None):
+    """A command bench's entry: run(folder) in SIGNOFF_DIR, print its figures and the CPU time,
+    and exit 1 on a failed run or on any of `errors`."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    args = parser.parse_args(argv)
+    if not args.dir:
+        print("ERROR: a run folder is needed (SIGNOFF_DIR)")
+        return 1
+    try:
+        result = run(Path(args.dir))
+    except (DeckError, OSError, *errors) as error:
+        print(f"ERROR: {error}")
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    return 0

@@ -1,5 +1,5 @@
-"""Characterise the blocks at one corner, run the real-number model on their figures, and compare
-it with the transistor DC transfer."""
+"""Characterise the blocks at one corner and its trim code, run the real-number model on their
+figures, and compare it with the transistor DC transfer."""
 
 import argparse
 import math
@@ -11,14 +11,14 @@ import numpy as np
 
 from model import run as model_run
 from model.loop import CORNERS
-from scripts import assistant, decks, post, waveform
+from scripts import assistant, decks, post, trim, waveform
 
 BENCHES = decks.BENCHES
 
 # NOMINAL LOOP
 # Rg C1 keeps its ratio to R1 C1 at every corner, as both are res_high_po and cap_mim_m3_1.
 R1_C1 = 150e3 * 13.5e-12
-RG_C1 = 3.6e6 * 13.5e-12
+RG_C1 = 3.6e6 * 13.5e-12      # at c = 1, trim code 4
 INT2_STEP = 0.2     # V differential, second integrator's input step
 HALF_SCALE = 0.45   # V differential
 RAMP_TOLERANCE = 3e-3
@@ -80,6 +80,25 @@ def integrator_terms(runs, ugf_hz, a0):
             "assist_dac_error": assist_dac_error}
 
 
+def applied_code(steps, corner):
+    """The trim code that model_int2 ran at, which must be the corner's own."""
+    try:
+        expected = trim.corner_code(corner)
+    except KeyError as error:
+        raise CharacterisationError(str(error)) from error
+    printed = need(steps, "trim_code", "model_int2")
+    code = round(printed)
+    if abs(printed - code) > 0.01 or code != expected:
+        raise CharacterisationError(
+            f"model_int2 ran at trim code {printed:g}, and {corner} runs at {expected}")
+    return code
+
+
+def resonator_time(rc, code):
+    """Rg C1 at a trim code, with Rg scaled by the code's factor and both parts by rc."""
+    return RG_C1 * rc * trim.factor(code)
+
+
 def second_integrator_terms(steps):
     """t2 and the direct path's gain k from v2 = k v1 + v1 t / t2 after steps of both signs."""
     slope = (steps["slope_plus"] - steps["slope_minus"]) / (2 * INT2_STEP)
@@ -107,7 +126,7 @@ def noise_density(input_uvrms):
     return input_uvrms * 1e-6 / math.sqrt(BAND[1] - BAND[0])
 
 
-def parameters(corner, fclk, vrefp, vcmi, int1, int2, loop1, loop2, opamp, assist, noise,
+def parameters(corner, code, fclk, vrefp, vcmi, int1, int2, loop1, loop2, opamp, assist, noise,
                quantizer):
     a0_db = need(loop1, "dc_gain_db", "loop_int1")
     ugf = need(loop1, "ugf_hz", "loop_int1")
@@ -122,8 +141,9 @@ def parameters(corner, fclk, vrefp, vcmi, int1, int2, loop1, loop2, opamp, assis
         "full_scale_v": DAC_LEVEL,
         "t1_s": terms["t1_s"],
         "dac_gain": terms["dac_gain"],
-        "tg_s": RG_C1 * rc,
+        "tg_s": resonator_time(rc, code),
         "t2_s": second["t2_s"],
+        "trim_code": code,
         "rz_ratio": second["rz_ratio"],
         "ugf_hz": ugf,
         "a0_db": a0_db,
@@ -168,6 +188,7 @@ def characterise(folder, corner):
     int2, _ = deck("model_int2")
     for name in ("slope_plus", "slope_minus", "jump_plus", "jump_minus"):
         need(int2, name, "model_int2")
+    code = applied_code(int2, corner)
     loop1, _ = deck("loop_int1")
     loop2, _ = deck("loop_int2")
     _, work = deck("opamp_sweep")
@@ -178,8 +199,8 @@ def characterise(folder, corner):
     quantizer, _ = deck("quantizer")
     if need(quantizer, "errors", "quantizer") != 0 or need(quantizer, "dac_edge_ns", "quantizer") <= 0:
         raise CharacterisationError("quantizer: wrong decisions or no DAC edge")
-    params = parameters(corner, fclk, vrefp, vcmi, int1, int2, loop1, loop2, opamp, assist, noise,
-                        quantizer)
+    params = parameters(corner, code, fclk, vrefp, vcmi, int1, int2, loop1, loop2, opamp, assist,
+                        noise, quantizer)
     _, work = deck("dc_transfer")
     transistor = {sign: post.decisions(work / f"dc_{sign}.dat", post.DC_SETTLE, post.DC_CLOCKS,
                                        fclk=fclk, vdd=post.corner_value("vdd"))
@@ -227,6 +248,7 @@ def main(argv=None):
     for name, value in params.items():
         print(f"param_{name} = {value:.6g}")
     print(f"opamp_gm1_ua_per_v = {gm1 * 1e6:.4g}")
+    print(f"trim_code = {params['trim_code']}")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
     for tone_bin, value in zip(model_run.ROW_BINS, each):

@@ -7,8 +7,6 @@ records of 2048 clocks take half the wall time of one of 4096; the spread of the
 one record of either length is in the Yermod design notes, section Simulation cost.
 """
 
-import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -52,22 +50,8 @@ def read_records(folder, fclk, vdd):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    args = parser.parse_args(argv)
-    if not args.dir:
-        print("ERROR: a run folder is needed (SIGNOFF_DIR)")
-        return 1
-    try:
-        result = run(Path(args.dir))
-    except (decks.DeckError, post.BenchError, waveform.WaveformError, spectrum.SpectrumError,
-            OSError) as error:
-        print(f"ERROR: {error}")
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    print(f"cpu_s = {decks.cpu_seconds():.1f}")
-    return 0
+    return decks.bench_main(__doc__.splitlines()[0], run, (post.BenchError, waveform.WaveformError,
+                                                         spectrum.SpectrumError), argv)
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from scripts import model_bench
+from scripts import model_bench, trim
 from scripts.model_bench import CharacterisationError
 from scripts.waveform import WaveformError
 
@@ -113,6 +113,36 @@ def test_second_integrator_swapped_sign_fails():
              "jump_plus": 0.2 * 0.17, "jump_minus": -0.2 * 0.17}
     with pytest.raises(CharacterisationError):
         model_bench.second_integrator_terms(steps)
+
+
+def test_resonator_time_scales_with_the_trim_code():
+    assert model_bench.resonator_time(1.0, 4) == pytest.approx(3.6e6 * 13.5e-12, rel=1e-12)
+    assert model_bench.resonator_time(0.754, 13) == pytest.approx(
+        3.6e6 * 13.5e-12 * 0.754 * 1.45, rel=1e-12)
+    assert model_bench.resonator_time(1.27, 1) == pytest.approx(
+        3.6e6 * 13.5e-12 * 1.27 * 0.85, rel=1e-12)
+
+
+def test_applied_code_must_be_the_corners():
+    code = trim.corner_code("ff_hot")
+    assert model_bench.applied_code({"trim_code": float(code)}, "ff_hot") == code
+    with pytest.raises(CharacterisationError):
+        model_bench.applied_code({"trim_code": float(code - 1)}, "ff_hot")
+    with pytest.raises(CharacterisationError):
+        model_bench.applied_code({"trim_code": code + 0.4}, "ff_hot")
+    with pytest.raises(CharacterisationError):
+        model_bench.applied_code({}, "ff_hot")
+    with pytest.raises(CharacterisationError):
+        model_bench.applied_code({"trim_code": float(code)}, "ss_hot")
+
+
+def test_int2_deck_prints_the_code_it_ran_at(tmp_path):
+    out = tmp_path / "deck.sp"
+    model_bench.assemble(model_bench.BENCHES / "model_int2.sp", "/h.spice", "/n.spice", out)
+    text = out.read_text()
+    assert "Btrim_code trim_code_v" in text
+    assert "second_integrator\n" in text and "trim0 trim1 trim2 trim3" in text
+    assert 'echo "trim_code = $&code_applied"' in text
 
 
 # NOISE, GAIN AND GBW FROM THE DECKS' OUTPUT

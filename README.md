@@ -17,6 +17,15 @@ first virtual ground puts the NTF zero at 12.9 kHz. An overload detector compare
 the first integrator with VREFP at every clock edge and, after a trip, shorts C1 and C2 for the low
 half of that clock, so the loop comes back by itself from any overload or late clock.
 
+The loop's RC products move from 0.754 of nominal at ff_hot to 1.27 at ss_cold, so the second
+integrator's C2 and Rg are scaled together by c = 0.80 + 0.05 k with a static 4-bit code k on the
+top cell's TRIM[3:0] pins, C2 as switched MIM units cut off from ZP when idle and Rg as switched
+segments at its v2 end. A replica cell, `rc_tuner`, charges Rg's resistor units into C2's MIM
+units for seven clocks and compares the result with a tap of the references, and the trim search
+bench runs a four-step successive approximation on it to find the code at each corner (5 at tt, 1
+at ss_cold, 11 at ff_hot). The whole-modulator benches run at those codes. The logic that runs the
+search on chip after reset comes next.
+
 ```
  VINP,VINN ─R1─┬─vg─┤ first opamp (Miller, CMFB) ├─v1─R2─┤ OTA2 (folded cascode) ├─v2─┤ StrongARM ├─SR─┤ DFF ├─┬─ DOUT
                │      ↑ stage 1   ↑ output          Rz + C2 feedback, CMFB         CLK ┘   CLK + 2 delay cells ┘ │
@@ -121,7 +130,10 @@ make targets whose results are committed: `make model-params` runs the model ben
 and copies its parameters into `model/params/`, `make model-sweep` writes SNDR against level into
 `model/sweep_result.md`, `make model-plots` draws the model's curves for the datasheet,
 `make datasheet-spectrum` redraws the main job's spectrum as `doc/model_spectrum_tt.png`, and
-`make decimated` writes the SNDR before and after the sinc3 RTL into `model/decimated_result.md`.
+`make decimated` writes the SNDR before and after the sinc3 RTL into `model/decimated_result.md`,
+`make model-trim-step` steps the trim code by one during a tone at each corner
+(`model/trim_step_result.md`), and `make trim-table` writes the benches' trim sources
+(`benches/trim_code.inc`) from the code table in `scripts/trim.py`.
 `make sinc3` and `make flow` run the decimator's testbenches and its OpenROAD flow outside the
 sign-off. `make loop` and `make overload` reprint the ideal-loop tables, `make crossings` runs the
 crossings outside CI, `make layout-plot` redraws the layout picture, and `make signoff` runs the
@@ -134,10 +146,10 @@ whose time it cannot read.
 
 | path | contents |
 |---|---|
-| `circuits/` | one subcircuit file a block (`first_integrator`, `second_integrator`, `quantizer`, `feedback_dac`, `bias`, `overload_detector`) and the top cell `yermod`; `first_integrator_core` holds the first integrator with its loops open for the loop-gain bench |
+| `circuits/` | one subcircuit file a block (`first_integrator`, `second_integrator`, `quantizer`, `feedback_dac`, `bias`, `overload_detector`, `rc_tuner`) and the top cell `yermod`; `first_integrator_core` holds the first integrator with its loops open for the loop-gain bench |
 | `layout/` | the klayout.db script that draws the first integrator, and its picture |
 | `benches/` | ngspice testbenches, one a figure group, the model's block decks, and the decimator's SystemVerilog testbenches; `whole_modulator.inc` holds the sources shared by the transient benches |
-| `scripts/` | measurement code (spectrum, bitstream, swing, settling and assistant linearity figures read from the benches' waveforms), the tone bench and the model bench with the deck runner they share, the decimator bench, the flow script, the finger merge of the extracted netlist, the decimated SNDR and the sign-off's cost listing |
+| `scripts/` | measurement code (spectrum, bitstream, swing, settling and assistant linearity figures read from the benches' waveforms), the tone bench, the model bench and the trim search with the deck runner they share, the trim code table (`trim.py`), the decimator bench, the flow script, the finger merge of the extracted netlist, the decimated SNDR and the sign-off's cost listing |
 | `model/` | the real-number SystemVerilog model with its testbench, runner, level sweep and plots, each corner's parameters from the model bench, and the ideal continuous-time loop with its recorded results |
 | `rtl/` | the sinc3 decimator |
 | `flow/` | the decimator's OpenROAD flow settings and constraints |

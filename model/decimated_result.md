@@ -5,8 +5,8 @@ SNDR from 20 Hz to 20 kHz, coherent tone, Hann, with the sinc3 droop not equalis
 
 | record | rate | length | tone (dBFS) | SNDR (dB) |
 |---|---|---|---|---|
-| bitstream | 2.56 MHz | 262144 clocks | -6.03 | 72.06 |
-| sinc3 output, 16 bits | 80 kS/s | 8192 samples | -6.03 | 72.17 |
+| bitstream | 2.56 MHz | 262144 clocks | -6.02 | 72.61 |
+| sinc3 output, 16 bits | 80 kS/s | 8192 samples | -6.03 | 72.85 |
 
 sinc3 droop, decimation by 32 at 2.56 MHz
 
