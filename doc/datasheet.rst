@@ -100,29 +100,29 @@ Performance
      -
      -
      - supply, extracted
-   * - SNDR, -6 dBFS at 3.75 kHz, two 2048-clock records averaged, Hann (dB)
+   * - SNDR, -6 dBFS at 3.75 kHz, two 2048-clock records averaged, Hann, trim code 5 (dB)
      - at least 68
-     - 74.0
+     - 73.0
      -
      -
      - tone, extracted
    * - HD3 in the same records (dBc)
      -
-     - -91.4
+     - -91.0
      -
      -
      - tone, extracted
    * - DC transfer error at +half and -half scale (% FS)
      - at most 2
      - 0 and 0
-     - 0 and 0
+     - 0 and 0.78
      - 0 and 0
      - dc_transfer, extracted
    * - virtual-ground swing, peak differential, 5 mismatch samples (mV)
      - at most 25
-     - 5.3 to 8.6
-     - 5.0 to 9.4
-     - 7.9 to 10.4
+     - 4.7 to 9.7
+     - 5.5 to 9.1
+     - 5.4 to 12.6
      - vg_swing, extracted
    * - first integrator alone, virtual-ground swing, 5 samples (mV)
      - at most 25
@@ -162,21 +162,21 @@ Performance
      - startup, extracted
    * - start-up, final CM error of first and second integrator (mV)
      - at most 50
-     - 8.4 and 3.2
-     - 8.2 and 5.7
-     - 10.0 and 3.1
+     - 8.5 and 3.0
+     - 8.3 and 5.6
+     - 9.1 and 3.0
      - startup, extracted
    * - overload recovery error after 2 x full scale (% FS)
      - at most 2
      - 0
      - 0
-     - 0
+     - 0.78
      - overload, extracted
    * - input-referred noise, 20 Hz to 20 kHz, .noise estimate (uVrms)
      - at most 40
      - 24.6
      - 24.3
-     - 25.6
+     - 25.9
      - noise, extracted
    * - assistant HD3 at half scale, first-stage and output current (dBc)
      - at most -61
@@ -206,8 +206,8 @@ Performance
    * - model against transistors, DC transfer at +half and -half scale (% FS)
      - at most 1.5
      - 0 and 0.78
-     - 0 and 0
      - 0 and 0.78
+     - 0.78 and 0
      - model, model and extracted
    * - HD3 at -6 dBFS near 1 kHz (dBc), stretch
      - at most -90

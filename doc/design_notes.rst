@@ -677,6 +677,59 @@ Sign-off over 60 minutes and 250 CPU-minutes
    there against 0.73 s alone, so the remaining lever is fewer runs at once, which would take the
    wall time past 60 minutes, or a cheaper clock. The target stays in ``signoff/pending``.
 
+Cost of the RC trim
+   The first fresh-clone run with the trim (commit a9f2379, 8 cores) took 82.5 minutes and
+   listed 497.3 CPU-minutes, against 46.0 minutes and 275.9 CPU-minutes for 0d0197b. The two
+   ran on different machines, and int1_alone, which the trim leaves alone, read 17.4 against
+   11.3 CPU-minutes, so the listings cannot tell the trim's share.
+
+   The trim's share was measured side by side on one machine: git worktrees of 5fa88f7 (the
+   last commit before the trim) and 96488cc, each with the same ``make extracted`` output, run
+   at once with ``signoff sim signoff/yermod.toml supply loop_int2 model --corner tt``. The
+   supply deck that signoff had assembled in each tree was then run three times from each tree
+   at once with ``rusage all`` in place of ``rusage time`` (six ngspice processes on 8 cores):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - run at tt
+        - before the trim
+        - with the trim
+      * - supply deck, 96.5 clocks, analysis time of three runs (s)
+        - 34.8, 36.5, 34.4
+        - 41.0, 44.2, 43.1
+      * - its time points and Newton iterations
+        - 17971 and 80151
+        - 17959 and 79895
+      * - transistor instances in the whole modulator (merged fingers count once)
+        - 280
+        - 344
+      * - model bench, its ``cpu_s`` (block decks, its transistor DC transfer, the model)
+        - 263.1
+        - 323.7
+      * - loop_int2, analysis time (s)
+        - 0.44
+        - 0.67
+
+   The trim takes no more time points; each one costs 21% more (matrix load 22%, factor 20%), as the
+   64 transistors that it adds (four on each of the five C2 groups a side, two on each of the four
+   Rg segments a side, and the four inverters) are evaluated at every point, since ZP, the Rg taps
+   and the OTA outputs move. The fixed group's switches stay: they keep the switch capacitance at ZP
+   in proportion to C2, which holds the direct path within 2% over the codes (section Second
+   integrator, entry Direct path moved with the trim code). So the trim adds about a fifth to every
+   whole-modulator clock, which is most of the sign-off's CPU, and the trim search's 90 runs add 4.2
+   CPU-minutes.
+
+   The fresh-clone run of ``.ci/run`` on 96488cc (empty HOME, ``CI=true``, 15:41 to 16:08 on 8
+   cores, a faster machine than a9f2379's) took 27.0 minutes (1622 s), exit 0, with SIGNOFF PASS
+   for both configurations. The spec check of ``signoff/yermod.toml`` took 1558 s and its faults
+   30 s. ``make cost`` listed 155.0 CPU-minutes in 377 runs: the tone 44.2, vg_swing 26.7,
+   dc_transfer 18.0, model 17.3, the detector 15.3, overload 12.8, start-up 7.2, int1_alone 5.0,
+   trim_search 2.6, the flow 2.5 and supply 1.0. Both budgets hold on that machine. On
+   a9f2379's machine they did not, and without a fixed reference deck run on both, the two
+   listings do not say how much slower that machine is; int1_alone, the same on both, read 5.0
+   against 17.4 CPU-minutes.
+
 Model
 -----
 

@@ -350,8 +350,11 @@ The tuner's logic and its reset input come next, so finding 35 is still open.
      - medium
      - The budget counts CPU as well as wall time, and each change shows its cost before it
        lands.
-     - ``make cost`` holds the budget today. The calibration's own cost is not known until it is
-       built.
+     - ``make cost``. The trim adds 21% to the CPU of every whole-modulator clock (the supply
+       deck at tt, before and after, side by side; design notes, section Simulation cost). The
+       fresh-clone ``.ci/run`` of 96488cc took 27 minutes and 155.0 CPU-minutes here, within the
+       budget, and 82.5 minutes and 497.3 CPU-minutes for a9f2379 on a slower machine, outside
+       it. The on-chip search's logic is not built yet.
    * - 37
      - A trim step of 0.1 leaves the tuner about 3% of r, and a comparator with 20 mV of offset
        sigma picks the wrong code.

@@ -38,6 +38,21 @@ search on chip after reset comes next.
 The first integrator is drawn (`layout/first_integrator.py`) and passes DRC and LVS; every bench
 that holds it simulates its extracted netlist.
 
+## Pins
+
+The top cell is `yermod` (`circuits/yermod.spice`); the datasheet gives each pin's levels and
+currents.
+
+| pin | direction | use |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| VINP, VINN | analog in | differential input, 0.9 V common mode, 0.9 V peak differential full scale |
+| VREFP, VREFN | reference in | 1.35 V and 0.45 V |
+| IBIAS | bias in | 1 uA sunk into a diode-connected NMOS |
+| CLK | digital in | 2.56 MHz, the comparator decides on the rising edge |
+| TRIM[3:0] | digital in | static RC trim code k, which scales C2 and Rg by 0.80 + 0.05 k; the trim search gives 5 at tt, 1 at ss_cold and 11 at ff_hot |
+| DOUT | digital out | bitstream, 1 when the loop filter output is positive |
+
 ## Results
 
 The figures below come from transistor-level simulation in ngspice. Rows marked extracted simulate
@@ -50,21 +65,27 @@ devices are silent in transient.
 | row | limit | tt | ss_cold | ff_hot | bench | netlist |
 |---|---|---|---|---|---|---|
 | supply current (uA) | at most 89 | 75.4 | | | supply | extracted |
-| tone SNDR, -6 dBFS, two 2048-clock records averaged (dB) | at least 68 | 74.0 | | | tone | extracted |
+| tone SNDR, -6 dBFS, two 2048-clock records averaged (dB) | at least 68 | 73.0 | | | tone | extracted |
 | DC transfer error at +half scale (% FS) | at most 2 | 0 | 0 | 0 | dc_transfer | extracted |
-| DC transfer error at -half scale (% FS) | at most 2 | 0 | 0 | 0 | dc_transfer | extracted |
-| virtual-ground swing (mV), 5 mismatch samples | at most 25 | 5.3 to 8.6 | 5.0 to 9.4 | 7.9 to 10.4 | vg_swing | extracted |
+| DC transfer error at -half scale (% FS) | at most 2 | 0 | 0.78 | 0 | dc_transfer | extracted |
+| virtual-ground swing (mV), 5 mismatch samples | at most 25 | 4.7 to 9.7 | 5.5 to 9.1 | 5.4 to 12.6 | vg_swing | extracted |
 | first integrator alone, virtual-ground swing (mV), 5 samples | at most 25 | 4.2 to 5.4 | 6.4 to 7.3 | 4.8 to 7.6 | int1_alone | extracted |
 | first opamp phase margin (deg) | at least 55 | 65.6 | 73.7 | 56.9 | loop_int1 | schematic |
 | first opamp CMFB phase margin (deg) | at least 45 | 58.6 | 64.9 | 51.2 | loop_int1 | schematic |
-| second OTA phase margin (deg) | at least 45 | 71.8 | 71.0 | 73.4 | loop_int2 | schematic |
-| second OTA CMFB phase margin (deg) | at least 45 | 71.3 | 74.6 | 68.0 | loop_int2 | schematic |
-| second integrator direct-path gain, real part of v2/v1 at 100 kHz | 0.169 to 0.206 | 0.186 | 0.190 | 0.180 | loop_int2 | schematic |
+| second OTA phase margin at the corner's trim code (deg) | at least 45 | 74.1 | 74.6 | 74.7 | loop_int2 | schematic |
+| second OTA CMFB phase margin at the corner's trim code (deg) | at least 45 | 74.3 | 77.5 | 70.2 | loop_int2 | schematic |
+| second OTA phase margin at trim codes 0 and 15 (deg) | at least 45 | 74.9, 72.8 | 74.4, 71.5 | 76.5, 74.6 | loop_int2 | schematic |
+| second OTA CMFB phase margin at trim codes 0 and 15 (deg) | at least 45 | 74.5, 72.9 | 77.6, 75.9 | 71.4, 69.8 | loop_int2 | schematic |
+| second integrator direct-path gain, real part of v2/v1 at 100 kHz, corner's code | 0.169 to 0.206 | 0.188 | 0.193 | 0.183 | loop_int2 | schematic |
+| direct-path gain at codes 0, 8 and 15 against code 4, largest distance (%) | at most 2 | 1.14 | 0.66 | 1.21 | loop_int2 | schematic |
+| t2 at codes 0, 8 and 15 against code 4 scaled by c, largest error (%) | at most 1 | 0.64 | 0.67 | 0.66 | loop_int2 | schematic |
+| RC tuner, r c at the code that the search finds, 30 samples | 1.0 to 1.2 | 1.070 to 1.126 | 1.075 to 1.082 | 1.086 to 1.135 | trim_search | schematic |
+| search's code at the nominal sample less the table's code | 0 | 0 | 0 | 0 | trim_search | schematic |
 | start-up, first integrator CM, worse clock timing (us) | at most 20 | 15.9 | 12.6 | 12.0 | startup | extracted |
 | start-up, second integrator CM, worse clock timing (us) | at most 20 | 14.9 | 13.5 | 11.0 | startup | extracted |
-| start-up, final CM error, first and second integrator (mV) | at most 50 | 8.4, 3.2 | 8.2, 5.7 | 10.0, 3.1 | startup | extracted |
-| overload recovery (% FS) | at most 2 | 0 | 0 | 0 | overload | extracted |
-| input-referred noise, 20 Hz to 20 kHz (uVrms) | at most 40 | 24.6 | 24.3 | 25.6 | noise | extracted, .noise estimate |
+| start-up, final CM error, first and second integrator (mV) | at most 50 | 8.5, 3.0 | 8.3, 5.6 | 9.1, 3.0 | startup | extracted |
+| overload recovery (% FS) | at most 2 | 0 | 0 | 0.78 | overload | extracted |
+| input-referred noise, 20 Hz to 20 kHz (uVrms) | at most 40 | 24.6 | 24.3 | 25.9 | noise | extracted, .noise estimate |
 | assistant HD3 at half scale, first-stage current (dBc) | at most -61 | -70.4 | -75.3 | -73.2 | assist_sweep | schematic |
 | assistant HD3 at half scale, output current (dBc) | at most -61 | -73.7 | -83.2 | -75.0 | assist_sweep | schematic |
 | assistant slope at full scale against zero input | at least 0.5 | 1.00 | 1.00 | 1.00 | assist_sweep | schematic |
@@ -75,15 +96,17 @@ devices are silent in transient.
 | its settling from a 10 us supply ramp, 30 samples (us) | at most 15 | 12.2 to 12.4 | 13.0 to 13.2 | 10.6 to 11.1 | bias_track | schematic |
 | detector trip above VREFP, 30 samples (mV) | -80 to 200 | -0.2 to 43.6 | -2.9 to 46.3 | 2.5 to 43.6 | detector | schematic |
 | input offset, 3 sigma of 30 samples (mV), stretch | at most 6 | 9.78 | | | offset | extracted |
-| model SNDR, -6 dBFS near 1 kHz, mean of four 2^18-clock records (dB) | at least 72 at ss_cold | 72.15 | 72.23 | 68.99 | model | model |
-| model against transistors, DC transfer at +half and -half scale (% FS) | at most 1.5 | 0, 0.78 | 0, 0 | 0, 0.78 | model | model, extracted |
-| model HD3 at -6 dBFS (dBc), stretch | at most -90 | -94.4 | -102.2 | -80.6 | model | model |
+| model SNDR at the corner's trim code, -6 dBFS near 1 kHz, mean of four 2^18-clock records (dB) | at least 72 | 72.48 | 72.28 | 72.70 | model | model |
+| model against transistors, DC transfer at +half and -half scale (% FS) | at most 1.5 | 0, 0.78 | 0, 0.78 | 0.78, 0 | model | model, extracted |
+| model HD3 at -6 dBFS at the corner's trim code (dBc), stretch | at most -90 | -103.1 | -99.9 | -100.7 | model | model |
 | sinc3 testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | sinc3 | logic |
 | decimator flow: route violations, slack at slow and fast, setup and hold (ns) | 0, at least 0 | 0, 300.2 and 0.51, 309.1 and 0.15 | | | flow | logic |
 
 The first integrator is drawn with no DRC error in Magic's full rules and the kit's KLayout deck
-and an LVS match, in 90305 um2 with 4935 fF of extracted wiring capacitance. The whole of `.ci/run`
-took 46 minutes on 8 cores, and `make cost` listed 275.9 CPU-minutes for its sign-off. The tone row is
+and an LVS match, in 90305 um2 with 4935 fF of extracted wiring capacitance. A fresh-clone run of
+`.ci/run` on commit 96488cc took 27 minutes on 8 cores, and `make cost` listed 155.0 CPU-minutes
+in 377 runs for its sign-off; the same run of a9f2379 on a slower machine took 82.5 minutes and
+497.3 CPU-minutes (design notes, section Simulation cost). The tone row is
 judged on two 2048-clock records, so the specification's 72 dB is judged on the model, whose
 parameters come from block simulations at each corner (`model/params`, `make model-params`).
 SNDR against level is recorded in `model/sweep_result.md` (`make model-sweep`). What is not met
@@ -123,7 +146,7 @@ listing:
 `make extracted` draws the first integrator into `build/first_integrator.gds` and writes its
 extracted netlist with the parallel fingers merged (`build/first_integrator_merged.spice`), which
 the long transients of `signoff/yermod.toml` simulate. `make tone` runs the transistor spectrum
-at typical (two records side by side, about 60 minutes on two cores) and writes
+at typical (two records side by side, 44 CPU-minutes on two cores in the sign-off of 96488cc) and writes
 `doc/tone_spectrum_tt.png`; `make tone-spread` reprints the spread of that figure on the ideal loop.
 `make bench BENCH=vg_swing CORNER=ss_cold` runs one bench at one corner. The model's long runs are
 make targets whose results are committed: `make model-params` runs the model bench at each corner
