@@ -717,8 +717,9 @@ Cost of the RC trim
    and the OTA outputs move. The fixed group's switches stay: they keep the switch capacitance at ZP
    in proportion to C2, which holds the direct path within 2% over the codes (section Second
    integrator, entry Direct path moved with the trim code). So the trim adds about a fifth to every
-   whole-modulator clock, which is most of the sign-off's CPU, and the trim search's 90 runs add 4.2
-   CPU-minutes.
+   whole-modulator clock, which is most of the sign-off's CPU. The trim search's 93 runs (30
+   samples and the nominal sample at each corner) add 2.6 CPU-minutes in the run below, and 4.2
+   in a9f2379's.
 
    The fresh-clone run of ``.ci/run`` on 96488cc (empty HOME, ``CI=true``, 15:41 to 16:08 on 8
    cores, a faster machine than a9f2379's) took 27.0 minutes (1622 s), exit 0, with SIGNOFF PASS
