@@ -6,7 +6,7 @@ CROSSINGS := loop_int1 loop_int2 noise assist_sweep quantizer bias bias_track bi
 MODEL_CORNERS := tt ss_cold ff_hot
 
 .PHONY: main test layout extracted layout-plot loop overload tone-spread tone bench signoff crossings clean \
-	model-params model-sweep model-plots sinc3 flow datasheet-spectrum decimated cost trim-table model-trim-step
+	model-params model-sweep model-plots sinc3 rc-search flow datasheet-spectrum decimated cost trim-table model-trim-step
 
 # model spectrum at typical, in seconds
 main:
@@ -63,6 +63,15 @@ model-sweep:
 model-trim-step:
 	$(PYTHON) -m model.trim_step
 
+# SNDR at -6 dBFS against DAC edge jitter at tt, recorded in model/jitter_result.md
+.PHONY: model-jitter model-idle
+model-jitter:
+	$(PYTHON) -m model.jitter
+
+# spurs at zero and small DC inputs at each corner, recorded in model/idle_result.md
+model-idle:
+	$(PYTHON) -m model.idle_tones
+
 # datasheet curves from the model
 model-plots:
 	$(PYTHON) -m model.plots
@@ -74,6 +83,10 @@ datasheet-spectrum:
 # decimator testbenches and flow, outside the sign-off
 sinc3:
 	$(PYTHON) -m scripts.sinc3_bench --dir build/sinc3
+
+# trim search testbenches, outside the sign-off
+rc-search:
+	$(PYTHON) -m scripts.rc_search_bench --dir build/rc_search
 
 flow:
 	$(PYTHON) -m scripts.flow --dir build/flow
@@ -97,6 +110,11 @@ signoff: extracted
 # CPU time of every run of the last sign-off of both configurations, as each run printed it
 cost:
 	$(PYTHON) -m scripts.cost build/signoff/yermod build/signoff/first_integrator
+
+# the trim search with RSTN high while the references ramp from zero, outside CI
+.PHONY: ready-ramp
+ready-ramp:
+	signoff sim signoff/crossings/yermod.toml ready_check --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/ready-ramp
 
 # each block's shortest bench at the crossings that the ranges allow, outside CI; slow and cold
 # is the ss_cold corner itself

@@ -48,9 +48,19 @@ Pins
    * - CLK
      - digital in
      - 2.56 MHz, the comparator decides on the rising edge
+   * - RSTN
+     - digital in
+     - active low, asynchronous assertion; holds the decimator and the trim search in reset, and
+       its release starts the search
+   * - MANUAL
+     - digital in
+     - 1 selects TRIM[3:0] as the trim code instead of the search's
    * - TRIM[3:0]
      - digital in
-     - static RC trim code k at 0 or VDD, which scales C2 and Rg by 0.80 + 0.05 k
+     - manual RC trim code k, which scales C2 and Rg by 0.80 + 0.05 k
+   * - FOUND[3:0], DONE
+     - digital out
+     - code that the search found, valid while DONE is 1
    * - DOUT
      - digital out
      - bitstream, 1 when the loop filter output is positive, valid from about 1.5 ns after CLK rises
@@ -221,9 +231,21 @@ Performance
      -
      -
      - sinc3, logic
-   * - decimator flow, route violations, setup and hold slack at slow and fast (ns)
+   * - trim search testbench failures, unknown outputs and wrong values after reset
+     - 0, 0 and 0
+     - 0, 0 and 0
+     -
+     -
+     - rc_search, logic
+   * - start-up with the search, code less the table's code, worse clock timing
+     - 0
+     - @SUTT@
+     - @SUSS@
+     - @SUFF@
+     - startup, extracted and RTL
+   * - decimator and trim search flow, route violations, setup and hold slack at slow and fast (ns)
      - 0, at least 0
-     - 0, 300.2 and 0.51, 309.1 and 0.15
+     - @FLOW@
      -
      -
      - flow, logic
@@ -403,6 +425,94 @@ No sine up to 0 dBFS at 1 kHz trips the overload detector at any corner.
    transistors the extracted swing is 5.3 to 8.6 mV at tt (vg_swing), and an early review run at
    tt read 65 mV without the assistant and 3.2 mV with it over 128 clocks.
 
+Clock jitter
+------------
+
+The model moves each DAC edge that follows a changed decision by a Gaussian time error, and a
+repeated decision has no edge. At tt (trim code 5), with a -6 dBFS tone near 1 kHz and twelve
+2^18-clock records a point (four tones, seeds 1 to 3), the SNDR falls as below
+(``make model-jitter``, ``model/jitter_result.md``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - rms clock jitter (ps)
+     - 0
+     - 10
+     - 20
+     - 50
+     - 100
+     - 200
+     - 500
+   * - model SNDR (dB)
+     - 72.32
+     - 72.32
+     - 72.33
+     - 71.93
+     - 71.19
+     - 68.76
+     - 62.75
+   * - jitter-free SNDR with eq. 6.6 added (dB)
+     - 72.32
+     - 72.30
+     - 72.26
+     - 71.98
+     - 71.10
+     - 68.71
+     - 62.74
+
+The bitstream changes its decision on 0.582 of the clocks at -6 dBFS. With that activity factor,
+eq. 6.6 of *Analysis and Mitigation of Opamp Nonlinearities in Continuous-Time Oversampled
+Converters* (section 6.5.1) follows the model within 0.1 dB from 50 ps up. The SNDR falls by
+0.5 dB at 58 ps rms (61 ps by eq. 6.6), so the clock must hold its jitter below about 50 ps rms.
+
+.. figure:: model_jitter.png
+
+   Model SNDR against rms clock jitter at tt (``make model-jitter``).
+
+Idle tones
+----------
+
+With no input the bitstream is the alternating pattern at every corner, so the band holds neither
+noise nor tones, and DC inputs up to 0.02% of full scale stay in that pattern (a dead zone). Small
+DC inputs make in-band tones near the input times the clock frequency. Each case below is one
+2^18-clock record of the model with its noise and offset, at the corner's trim code, with a
+Blackman-Harris window (``make model-idle``, ``model/idle_result.md``). A spur must stand 16 dB
+over the median of the 65 bins around it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - DC input (% FS)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 0
+     - no output in band
+     - no output in band
+     - no output in band
+   * - 0.1
+     - 2568 Hz, 34.7 dB
+     - 2520 Hz, 35.0 dB
+     - 2578 Hz, 33.9 dB
+   * - 0.3
+     - 7695 Hz, 30.5 dB
+     - 7666 Hz, 31.1 dB
+     - 7695 Hz, 29.2 dB
+   * - 1
+     - no spur
+     - no spur
+     - no spur
+
+The dB figures give the largest in-band spur over the median in-band bin. At 1% of full scale the
+tone would sit at 25.6 kHz, above the band. The model's noise does not dither these tones away,
+so they are listed under known limits.
+
+.. figure:: model_idle.png
+
+   Model spectra at DC inputs of 0.1%, 0.3% and 1% of full scale at the three corners
+   (``make model-idle``).
+
 Decimator
 ---------
 
@@ -484,10 +594,10 @@ the band edge, and the noise that aliases in from around 80 kHz adds most of tha
 the single record that the main job draws, so the bitstream reads 0.13 dB above the model row of
 the performance table, which is the mean of four tones.
 
-The stock OpenROAD flow places and routes it on sky130hd (``scripts/flow.py``, ``make flow``)
-at 2.56 MHz with 773 cells on a 154.66 by 154.66 um die. Its routed design has no DRC or antenna
-violation, and with a 5% derate the worst setup and hold slacks are 300.2 and 0.51 ns at the
-slow corner and 309.1 and 0.15 ns at the fast corner.
+The stock OpenROAD flow places and routes it together with the trim search as
+``yermod_digital`` on sky130hd (``scripts/flow.py``, ``make flow``) at 2.56 MHz, with @FLOWTEXT@.
+The replica's decision changes only in the low half of the clock, so its input is given 0.75 of
+the period, and the worst setup path runs from it.
 
 Supply current by block
 -----------------------
@@ -589,9 +699,9 @@ divider between the references. The tap is reached at r c = 1.105. The comparato
 with its inputs swapped, and a bit is dropped only when both decisions say that the replica fell
 short of the tap, so the comparator's offset of several mV can only keep a bit that lies within
 that offset of the target. With EN low the divider is cut and the comparator held in reset, and
-the cell draws below 1 nA. The ``trim_search`` bench runs the four steps of a successive
-approximation on the transistor cell, one code at a time, and times the replica's charge at the
-code that it finds.
+the cell draws below 1 nA. The ``trim_search`` bench runs the search state machine's own RTL in
+Icarus against the transistor cell (ngspice ``d_cosim``), from the release of RSTN to the end of
+the search, and times the replica's charge at the code that the logic sets.
 
 .. list-table::
    :header-rows: 1
@@ -616,15 +726,21 @@ code that it finds.
      - trim_search, schematic
    * - replica r c at the code found, 30 mismatch samples
      - 1.0 to 1.2
-     - 1.070 to 1.126
-     - 1.075 to 1.083
-     - 1.086 to 1.135
+     - @TTRC@
+     - @SSRC@
+     - @FFRC@
      - trim_search, schematic
    * - codes found in those samples
      -
-     - 5 and 6
-     - 1
-     - 11 and 12
+     - @TTCODES@
+     - @SSCODES@
+     - @FFCODES@
+     - trim_search, schematic
+   * - mean current while the search runs, VDD, VREFP and VREFN (uA)
+     -
+     - 0.06, 1.12, 0.81
+     - 0.05, 1.07, 0.74
+     - 0.11, 1.20, 0.93
      - trim_search, schematic
    * - second integrator t2 at the corner's code over 8 Ts
      -
@@ -696,8 +812,49 @@ the trim, at code 4 where C2 and Rg have their design values, and at each corner
 
 The model's own best codes lie one step higher at every corner (72.69, 72.46 and 72.76 dB at codes
 6, 2 and 12 in scratch runs of four records), so the tuner's target could move up by half a step.
-We kept it at r c = 1.105, where the replica's 90 mismatch samples keep 0.065 of room to the upper
+We kept it at r c = 1.105, where the replica's 90 mismatch samples keep @ROOM@ of room to the upper
 limit of the tuned range.
+
+On-chip search
+~~~~~~~~~~~~~~
+
+The search state machine (``rtl/rc_search.sv``) sits in ``yermod_digital`` with the decimator,
+behind one two-flop synchronizer of RSTN. Its steps are 12 clocks long: one clock of replica
+reset, one idle clock, seven clocks of charge, and two comparator decisions in the low halves of
+the next two clocks, with SWAP high for the second. The comparator's clock is the inverted CLK
+gated by the state machine's strobe.
+
+.. list-table::
+   :header-rows: 1
+
+   * - from the RSTN release (clocks)
+     - what happens
+   * - 0 to 2
+     - synchronizer; the decimator and the search held in reset
+   * - 2 to 66
+     - wait with the tuner awake, so the divider tap settles
+   * - 66 to 78
+     - ready check: code 0 must pass with both decisions, else another 64-clock wait and check
+   * - 78 to 126
+     - four search steps from bit 3 down
+   * - 126
+     - DONE rises, FOUND holds the code, the tuner sleeps
+
+The modulator runs at the middle code 8 until DONE rises, and at FOUND after it. With settled
+references DONE rises 126 clocks (49.2 us) after the RSTN release; in the start-up bench, with
+RSTN released 1 us after the 10 us supply ramp, it rose at 59.96 us with the clock running through
+the ramp and at 60.20 us with the clock from its end, at every corner. MANUAL selects TRIM[3:0]
+instead of the search's code. The tuner draws about 1 uA from VREFP while it searches and its
+divider's 0.33 uA through the wait, and below 1 nA after DONE.
+
+The ready check stops a search whose replica reads slow, because code 0 passes with about 8% of
+RC to spare once the references have settled. It does not stop a search on references that are
+still rising. With RSTN already high while VREFP and VREFN ramp from zero over 60 us and VDD is
+up (``make ready-ramp``, transistor replica with the state machine's RTL, nominal sample), the
+check passed at 26.8 us at tt and ff_hot, with VREFP at 0.60 V, and the search ended at code 12
+against 5 and 11. At ss_cold the first check failed and the second, at 56.5 us, led to code 1,
+the right one. RSTN must therefore be released after the references have settled; a search that
+cannot run on rising references is not built yet (known limits).
 
 Supply and reference sequence
 -----------------------------
@@ -751,6 +908,8 @@ Known limits
 - The model's SNDR at -6 dBFS clears 72 dB by 0.28 dB at ss_cold, with the trim. Neither the
   opamps' gain (80 dB in both changes it by at most 0.3 dB) nor the trim code limits it, because
   the loop alone tops out near 72.7 to 73.0 dB and the noise takes 0.4 to 0.55 dB.
-- The rc_tuner cell and its search are characterised on their own. The logic that runs the
-  search after reset, and the tuner's place in the top cell, come next, so the code is set on
-  TRIM[3:0] today.
+- The trim search can run on references that are still rising, when RSTN is released before
+  they settle, and then ends at a wrong code (12 against 5 at tt, ``make ready-ramp``).
+- Idle tones stand 29 to 35 dB over the median in-band bin for DC inputs of 0.1% and 0.3% of
+  full scale at every corner, and inputs up to 0.02% of full scale give no output change (model,
+  ``make model-idle``). A dither mode is not built.

@@ -324,6 +324,38 @@ Comparator offset pulled the tuned RC low
    A bit is now dropped only when both decisions agree that the replica fell short, so a
    disagreement keeps it. The 90 samples read 1.070 to 1.135, centred on the target.
 
+Divider tap still settling at the first charge
+   With the search state machine's RTL driving the replica (``trim_search``, one transient from
+   RSTN to the end of the search), sample 4 at tt ended at code 8 with r c = 1.225, above the
+   1.2 limit. Its first decision at code 8 read a pass on a replica that held 1.076 V against a
+   settled tap of 1.110 V. The first state machine woke the tuner only at the ready check, 21
+   clocks before that decision, and the divider's 11/15 tap settles with about 2.1 us (0.53 MOhm
+   against the 16 MIM units that hold it), so the tap was still low. The older bench had run each
+   step as its own transient from an operating point, with the divider already settled. The
+   tuner now wakes when the synchronized RSTN releases, so the divider settles through the
+   64-clock wait, and the testbenches check that EN is high through the wait. The same sample
+   then ended at code 6 with r c = 1.124, and the 90 samples at 1.072 to 1.176.
+
+Replica floating between reset and charge
+   The state machine leaves one clock between the replica's reset and its charge, so that the
+   two never overlap. In that clock the replica rose by 2 to 6 mV (leakage of the charge switch,
+   up to 6 mV at ff_hot), and the trim search bench, which required the charge to start within
+   5 mV of VREFN, failed 11 of 90 runs. For an RC charge a start 6 mV high leaves the held
+   voltage about 1.5 mV high at the decision, a quarter of a code's 6 mV, so the bench now allows
+   10 mV and times the charge from the voltage where it starts.
+
+Ready check passed on rising references
+   The ready check was meant to stop a search on ramping references, on the review's finding that
+   a replica charged from a ramping reference reads slow. With RSTN high while VREFP and VREFN
+   ramp from zero over 60 us and VDD is up (``make ready-ramp``, nominal sample), the replica
+   read fast instead: the check passed at 26.8 us at tt and ff_hot with VREFP at 0.60 V, and the
+   search ended at code 12 against the table's 5 and 11. At ss_cold the first check failed and
+   the search after the second one found code 1. Both the tap and the replica lag the rising
+   reference, and in these runs the replica ended above the tap at codes where the settled
+   replica falls short of it. Not fixed: RSTN must be released after the references
+   settle. A second search that must agree with the first, or a detector of settled references,
+   is the next step, and the item stays in ``signoff/pending``.
+
 Crossings
 ---------
 
@@ -730,6 +762,19 @@ Cost of the RC trim
    a9f2379's machine they did not, and without a fixed reference deck run on both, the two
    listings do not say how much slower that machine is; int1_alone, the same on both, read 5.0
    against 17.4 CPU-minutes.
+
+Time points of the co-simulated search
+   The start-up bench now runs the search state machine's RTL in Icarus through ngspice's
+   ``d_cosim`` beside the whole modulator and the RC tuner, over 80 us instead of 60 us, as two
+   processes at once (one for each clock timing). At tt it took 597 CPU-seconds, against 140 for
+   the two 60 us transients before, on a machine shared with other jobs. The record held 874 time
+   points per microsecond against 347, and the extra points sit at the clock edges. A 25 us cut
+   of the late-clock run at tt gave 11885 time points with the co-simulation and 5961 with the
+   digital part replaced by fixed sources, so the event-driven interface itself doubles the
+   points at every edge. Moving the clock bridge's event onto the clock source's own breakpoint
+   (0.5 ns delay), slower DAC-bridge edges (1 ns) and removing the comparator's clock gate each
+   left the count within 0.2%. The cost is kept, because the row needs the code that the RTL
+   sets on the transistors, and ``make cost`` lists it.
 
 Model
 -----

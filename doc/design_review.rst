@@ -279,9 +279,9 @@ The signed-off modulator was read and run against the plan, with overload and st
 are not in the benches, a clean-clone run of the two README commands, a numpy reference of the
 decimator and a cost profile of one whole-modulator clock. The plan's new section on the work
 beyond the specification was then reviewed by one fresh reviewer with only the specification and
-the plan. Findings 31 and 33 to 37 concern the RC calibration. The trim, its replica and its
-search on transistors are built, and findings 31, 33, 34 and 37 name the rows that cover them.
-The tuner's logic and its reset input come next, so finding 35 is still open.
+the plan. Findings 31 and 33 to 37 concern the RC calibration. The trim, its replica, the search state
+machine with its reset input, and the search on transistors are built, and each finding names
+the rows that cover it.
 
 .. list-table::
    :header-rows: 1
@@ -342,8 +342,13 @@ The tuner's logic and its reset input come next, so finding 35 is still open.
        ends at code 0 (59 dB at ff_hot), while every start-up row still passes.
      - high
      - A reset input RSTN holds the tuner and the decimator, and the search starts 64 clocks
-       after its release.
-     - RC calibration, not built yet.
+       after its release, with a ready check that code 0 passes.
+     - ``startup_code_error``: the start-up bench runs the search's RTL on the transistors from
+       rest, with RSTN released 1 us after the supply ramp, at every corner with both clock
+       timings, and fails unless the code equals the table's (the trim search bench's).
+       Still open: with RSTN high while the references rise (``make ready-ramp``), the check
+       passed on the ramp and the search ended at code 12 at tt, so a search on ramping
+       references is not yet impossible by design (``signoff/pending``).
    * - 36
      - A 45-minute CI budget did not close, because the savings named in the plan came to about
        40 CPU-minutes and everything that the calibration adds costs more.

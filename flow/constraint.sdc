@@ -1,4 +1,4 @@
-current_design sinc3
+current_design yermod_digital
 
 # CLOCK
 set period 390.625
@@ -19,6 +19,9 @@ source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
 set_input_delay {*}$outside -max [expr {0.2 * $period}] $inputs
 set_input_delay {*}$outside -min 0.0 $inputs
+# The replica's comparator fires at the falling edge, so DOUT changes only in the second half
+# of the clock and is given the later budget.
+set_input_delay {*}$outside -max [expr {0.75 * $period}] [get_ports decision]
 set_output_delay {*}$outside -max [expr {0.2 * $period}] [all_outputs]
 set_output_delay {*}$outside -min 0.0 [all_outputs]
 

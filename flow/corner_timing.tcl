@@ -1,16 +1,16 @@
 # ONE CORNER
-read_liberty $::env(SINC3_LIBERTY)
-read_db $::env(SINC3_ODB)
-read_spef $::env(SINC3_SPEF)
+read_liberty $::env(DIGITAL_LIBERTY)
+read_db $::env(DIGITAL_ODB)
+read_spef $::env(DIGITAL_SPEF)
 
 # CONSTRAINTS ON THE BUILT TREE
 set ::clock_tree_built 1
-source $::env(SINC3_SDC)
+source $::env(DIGITAL_SDC)
 set_propagated_clock [all_clocks]
 
 # The SDC sets its loads after the parasitics were read, and OpenSTA times them correctly only
 # once the SPEF is read again.
-read_spef $::env(SINC3_SPEF)
+read_spef $::env(DIGITAL_SPEF)
 
 # SLACK
 report_worst_slack -max -digits 4

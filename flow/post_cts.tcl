@@ -1,6 +1,6 @@
 # PORT BUDGETS ON THE BUILT TREE
 set ::clock_tree_built 1
-source $::env(SINC3_SDC)
+source $::env(DIGITAL_SDC)
 
 # TIMING REPAIR
 # The SDC sets its loads after the last estimate, so the parasitics are estimated again.

@@ -11,7 +11,7 @@ module yermod_model #(
     output logic tripped      // the detector reset the integrators in the last clock
 );
     // PARAMETERS, READ FROM +params=FILE
-    // Every one must be set there, so the values below only document their size.
+    // Every one but the jitter must be set there, so the values below only document their size.
     localparam int PARAMETERS = 24;
     localparam int TRIM_FIXED = 16;   // C2 and Rg units at code 0
     localparam int TRIM_NOMINAL = 20; // units at c = 1
@@ -39,6 +39,8 @@ module yermod_model #(
     real noise_v_rthz = 0.0;      // input-referred, white over the band
     real offset_v = 0.0;          // input-referred
     real seed = 1.0;
+    real jitter_s = 0.0;          // rms DAC edge error, optional
+    real jitter_seed = 1.0;       // optional
 
     // STATE, V DIFFERENTIAL
     real q;          // charge on C1 over C1
@@ -55,6 +57,8 @@ module yermod_model #(
     logic [63:0] random_state;
     real spare_gauss;
     logic has_spare;
+    logic [63:0] jitter_state;
+    real edge_shift;          // this clock's DAC edge error
     int trace_fd;             // every step of v1, vg, v2 and x2 with +trace=FILE
 
     function automatic real uniform();
@@ -62,6 +66,20 @@ module yermod_model #(
         random_state = random_state ^ (random_state >> 7);
         random_state = random_state ^ (random_state << 17);
         return (real'(random_state[63:11]) + 0.5) / 9007199254740992.0;
+    endfunction
+
+    // A separate stream, so that the noise record is the same with and without jitter
+    function automatic real jitter_gauss();
+        real first, second;
+        jitter_state = jitter_state ^ (jitter_state << 13);
+        jitter_state = jitter_state ^ (jitter_state >> 7);
+        jitter_state = jitter_state ^ (jitter_state << 17);
+        first = (real'(jitter_state[63:11]) + 0.5) / 9007199254740992.0;
+        jitter_state = jitter_state ^ (jitter_state << 13);
+        jitter_state = jitter_state ^ (jitter_state >> 7);
+        jitter_state = jitter_state ^ (jitter_state << 17);
+        second = (real'(jitter_state[63:11]) + 0.5) / 9007199254740992.0;
+        return $sqrt(-2.0 * $ln(first)) * $cos(6.283185307179586 * second);
     endfunction
 
     // Box-Muller, both values used
@@ -125,15 +143,20 @@ module yermod_model #(
                 "noise_v_rthz": noise_v_rthz = value;
                 "offset_v": offset_v = value;
                 "seed": seed = value;
+                "jitter_s": jitter_s = value;
+                "jitter_seed": jitter_seed = value;
                 default: $fatal(1, "yermod_model: unknown parameter %s", name);
             endcase
-            found++;
+            if (name != "jitter_s" && name != "jitter_seed")
+                found++;
         end
         $fclose(fd);
         if (found != PARAMETERS)
             $fatal(1, "yermod_model: %s sets %0d parameters, %0d needed", path, found, PARAMETERS);
         if (trim_code < 0.0 || trim_code > 15.0 || trim_code != $floor(trim_code))
             $fatal(1, "yermod_model: trim_code %g in %s is not a code from 0 to 15", trim_code, path);
+        if (jitter_s < 0.0)
+            $fatal(1, "yermod_model: jitter_s %g in %s is negative", jitter_s, path);
     endtask
 
     function automatic real trim_factor(input int k);
@@ -167,6 +190,8 @@ module yermod_model #(
         clocks = 0;
         random_state = 64'h9e3779b97f4a7c15 ^ 64'(longint'(seed));
         has_spare = 1'b0;
+        jitter_state = 64'hd1b54a32d192ed03 ^ 64'(longint'(jitter_seed));
+        edge_shift = 0.0;
         tripped = 1'b0;
         trace_fd = 0;
         if ($value$plusargs("trace=%s", trace_path)) begin
@@ -179,6 +204,8 @@ module yermod_model #(
     // STEPS FROM start_s
     // The DAC keeps its old level for delay_s after the edge, which is shorter than a step, so
     // the first step averages both levels. From reset_step on, both integrators are held at zero.
+    // A jittered edge can fall outside the first step. Its error is then kept as an area in that
+    // step, with a weight below 0 or above 1, because the charge is what the loop integrates.
     task automatic integrate(input real start_s, input int count, input real dac_old,
                              input real dac_new, input int reset_step);
         real step, time_s, vin, dac, noise_rms, weight;
@@ -198,7 +225,7 @@ module yermod_model #(
         for (int n = 0; n < count; n++) begin
             time_s = start_s + (n + 0.5) * step;
             vin = vin_dc + vin_amp * $sin(6.283185307179586 * vin_hz * time_s);
-            weight = (n == 0) ? delay_s / step : 0.0;
+            weight = (n == 0) ? (delay_s + edge_shift) / step : 0.0;
             dac = dac_gain * (weight * dac_old + (1.0 - weight) * dac_new);
 
             if (n >= reset_step) begin
@@ -257,6 +284,7 @@ module yermod_model #(
         dac_old = decision ? -full_scale_v : full_scale_v;
         decision = (v2 >= 0.0);
         dac_new = decision ? -full_scale_v : full_scale_v;
+        edge_shift = (jitter_s > 0.0 && dac_new != dac_old) ? jitter_s * jitter_gauss() : 0.0;
         trip = (v1 > detector_v) || (v1 < -detector_v);
         tripped = trip;
 

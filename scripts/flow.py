@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "constraint.sdc"
 TIMING_SCRIPT = ROOT / "flow" / "corner_timing.tcl"
-DESIGN = "sinc3"
+DESIGN = "yermod_digital"
 PLATFORM = "sky130hd"
 VARIANT = "base"
 THREADS = 2
@@ -164,10 +164,10 @@ def time_corner(work, corner, pdk_root):
     openroad = need_tool("openroad")
     results = stage_folder(work, "results")
     inputs = {
-        "SINC3_LIBERTY": pdk_root / LIBERTY_DIR / CORNERS[corner],
-        "SINC3_ODB": results / "6_final.odb",
-        "SINC3_SPEF": results / "6_final.spef",
-        "SINC3_SDC": SDC,
+        "DIGITAL_LIBERTY": pdk_root / LIBERTY_DIR / CORNERS[corner],
+        "DIGITAL_ODB": results / "6_final.odb",
+        "DIGITAL_SPEF": results / "6_final.spef",
+        "DIGITAL_SDC": SDC,
     }
     for path in inputs.values():
         if not path.is_file():
@@ -209,7 +209,7 @@ def work_folder(argument, flow_home):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Stock OpenROAD flow of the sinc3 decimator on sky130hd.")
+    parser = argparse.ArgumentParser(description="Stock OpenROAD flow of the decimator and the RC trim search on sky130hd.")
     parser.add_argument("--dir", help="run folder when SIGNOFF_DIR is not set, e.g. build/flow")
     parser.add_argument("--reuse", action="store_true", help="read an earlier run in the folder instead of running the flow")
     arguments = parser.parse_args(argv)

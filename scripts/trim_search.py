@@ -1,15 +1,23 @@
-"""The RC tuner's trim search at one corner and sample: the code that the successive approximation
-finds on transistors, and the replica's RC at that code."""
+"""The RC tuner's trim search at one corner and sample: the code that the search state machine's
+own RTL finds on the transistor replica, and the replica's RC at that code."""
 
 import os
 import re
+import shutil
+import subprocess
 import sys
 from collections import namedtuple
 from pathlib import Path
 
-from scripts import decks, trim
+import numpy as np
+
+from scripts import decks, post, trim, waveform
 
 DECK = decks.BENCHES / "trim_search.sp"
+RTL = (decks.ROOT / "rtl" / "rc_search.sv", decks.ROOT / "rtl" / "reset_synchronizer.sv")
+COSIM_TOP = decks.BENCHES / "rc_search_cosim.sv"
+VVP = "rc_search.vvp"
+COMPILE_TIMEOUT = 120  # s
 
 # REPLICA
 # RC at c = 1 is two resistor units against the 20 capacitor units of C2 at c = 1.
@@ -19,10 +27,17 @@ RESISTOR_UNITS = 2
 DESIGN_TAU = RESISTOR_UNITS * UNIT_OHMS * trim.UNITS_NOMINAL * UNIT_FARADS
 SHAPE_TOLERANCE = 0.03  # the 63% time against twice the 39% time
 
-STEP = re.compile(r"^trim_step\s+(.*)$", re.MULTILINE)
+# SEQUENCE
+CHARGE_CLOCKS = 7
+CHARGE_TOLERANCE = 2e-9  # s, on the seven clocks of charge
+RESET_TOLERANCE = 10e-3  # V, replica against VREFN when the charge starts
+READ_BEFORE = 1e-9       # s, decision read this long before the strobe ends
+STEPS = 1 + trim.BITS    # the ready check at code 0, then the search
+
 SIMULATOR_ERROR = re.compile(r"^error\b.*$", re.MULTILINE | re.IGNORECASE)
-FOUND = re.compile(r"^trim_code\s*=\s*(\S+)\s*$", re.MULTILINE)
 MISMATCH_SWITCH = re.compile(r"^\.param\s+MC_MM_SWITCH\s*=\s*(\S+)\s*$", re.MULTILINE | re.IGNORECASE)
+COLUMNS = ("xtuner.x", "xtuner.chg_on", "rst", "dout", "tuner_clk", "swap", "t0", "t1", "t2", "t3",
+           "f0", "f1", "f2", "f3", "done")
 
 Step = namedtuple("Step", "trial passed_first passed_second tau_half tau_one")
 
@@ -31,75 +46,111 @@ class SearchError(decks.DeckError):
     pass
 
 
-# DECK OUTPUT
-def steps(text):
-    """The steps that the deck printed, in order. Any error from ngspice fails them, because a
-    failed measure keeps the value of the step before."""
-    errors = SIMULATOR_ERROR.findall(text)
-    if errors:
-        raise SearchError(f"ngspice: {errors[0].strip()}")
+# WAVEFORM
+def edges(time, signal, level, rising):
+    """Interpolated times at which `signal` crosses `level` upwards, or downwards."""
+    above = signal > level
+    if rising:
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def value_at(time, signal, instant):
+    return float(np.interp(instant, time, signal))
+
+
+def bits_at(columns, prefix, instant, half):
+    return sum(int(value_at(columns["time"], columns[f"{prefix}{bit}"], instant) > half) << bit
+               for bit in range(trim.BITS))
+
+
+def first_crossing(time, signal, level, start, end):
+    """Time from `start` to the first upward crossing of `level` before `end`, or 0 if none."""
+    crossings = [instant for instant in edges(time, signal, level, True) if start <= instant <= end]
+    return crossings[0] - start if crossings else 0.0
+
+
+def trials(columns, tper, supply, top, bottom):
+    """Every charge of the record as a Step, in order, and the code that the RTL set at its end.
+
+    A charge runs from the rising to the falling edge of the replica's gated CHG. Its two
+    decisions are DOUT just before the end of the first two comparator strobes after it, the
+    first with SWAP low and the second with SWAP high.
+    """
+    time = columns["time"]
+    half = supply / 2
+    starts = edges(time, columns["xtuner.chg_on"], half, True)
+    ends = edges(time, columns["xtuner.chg_on"], half, False)
+    strobes = edges(time, columns["tuner_clk"], half, False)
+    if len(starts) != len(ends) or np.any(ends < starts):
+        raise SearchError(f"{len(starts)} charges start and {len(ends)} end")
     found = []
-    for index, line in enumerate(STEP.findall(text), start=1):
-        fields = line.split()
-        if len(fields) != 7:
-            raise SearchError(f"trim step {index}: {len(fields)} fields, 7 are needed: {line!r}")
-        try:
-            number, trial, first, second, tau_half, tau_one, _ = (float(field) for field in fields)
-        except ValueError as error:
-            raise SearchError(f"trim step {index}: {line!r} is not all numbers") from error
-        if number != index:
-            raise SearchError(f"trim step {index} is numbered {fields[0]}")
-        if first not in (0, 1) or second not in (0, 1):
-            raise SearchError(f"trim step {index}: decisions {fields[2]} and {fields[3]} are not 0 or 1")
-        found.append(Step(int(trial), bool(first), bool(second), tau_half, tau_one))
+    for index, (start, end) in enumerate(zip(starts, ends), start=1):
+        if abs(end - start - CHARGE_CLOCKS * tper) > CHARGE_TOLERANCE:
+            raise SearchError(f"charge {index} lasts {(end - start) / tper:.4f} clocks, not {CHARGE_CLOCKS}")
+        # The replica floats for the clock between reset and charge and leaks 2 to 6 mV up,
+        # so its time constant is timed from where the charge starts.
+        x_start = value_at(time, columns["xtuner.x"], start)
+        if abs(x_start - bottom) > RESET_TOLERANCE:
+            raise SearchError(f"charge {index} starts at {x_start:.4f} V, not at VREFN ({bottom:.4f} V)")
+        level_half = x_start + (1 - np.exp(-0.5)) * (top - x_start)
+        level_one = x_start + (1 - np.exp(-1)) * (top - x_start)
+        if value_at(time, columns["rst"], start) > half:
+            raise SearchError(f"charge {index} starts while RST is high")
+        after = strobes[strobes > end]
+        if len(after) < 2:
+            raise SearchError(f"charge {index} is followed by {len(after)} comparator strobes, two are needed")
+        reads = after[:2] - READ_BEFORE
+        if index < len(starts) and reads[1] > starts[index]:
+            raise SearchError(f"charge {index + 1} starts before the decisions of charge {index}")
+        swaps = [value_at(time, columns["swap"], instant) > half for instant in reads]
+        if swaps != [False, True]:
+            raise SearchError(f"charge {index}: SWAP reads {swaps} at its two decisions")
+        first, second = (value_at(time, columns["dout"], instant) > half for instant in reads)
+        found.append(Step(bits_at(columns, "t", start, half), first, not second,
+                          first_crossing(time, columns["xtuner.x"], level_half, start, end),
+                          first_crossing(time, columns["xtuner.x"], level_one, start, end)))
     if not found:
-        raise SearchError("the deck printed no trim step")
-    return found
-
-
-def printed_code(text):
-    matches = FOUND.findall(text)
-    if len(matches) != 1:
-        raise SearchError(f"the deck printed {len(matches)} trim codes, one is needed")
-    try:
-        return int(float(matches[0]))
-    except ValueError as error:
-        raise SearchError(f"trim code {matches[0]!r} is not a number") from error
+        raise SearchError("the record holds no charge of the replica")
+    last = time[-1]
+    if value_at(time, columns["done"], last) <= half:
+        raise SearchError("the state machine has not ended its search by the end of the record")
+    return found, bits_at(columns, "f", last, half)
 
 
 # SEARCH
-def search(trials):
-    """The code found and the step that timed the replica at it.
+def search(steps):
+    """The code found, and the step that timed the replica at it.
 
-    A bit is dropped only when both decisions say that the replica fell short of the tap, so a
-    step that the comparator's offset decided keeps its bit. The deck charges code 0 in a fifth
-    step when no bit was kept, since no trial timed it.
+    The first step is the ready check at code 0, which both decisions must pass. A bit is then
+    dropped only when both decisions say that the replica fell short of the tap, so a step that
+    the comparator's offset decided keeps its bit. Code 0 is timed by the ready check.
     """
+    if len(steps) != STEPS:
+        raise SearchError(f"the record holds {len(steps)} charges, {STEPS} are needed")
+    check = steps[0]
+    if check.trial != 0:
+        raise SearchError(f"the ready check charged code {check.trial}, not 0")
+    if not (check.passed_first and check.passed_second):
+        raise SearchError("the ready check at code 0 did not pass with both decisions")
     code = 0
-    timed = None
-    for index in range(trim.BITS):
+    timed = check
+    for index, step in enumerate(steps[1:]):
         bit = 2 ** (trim.BITS - 1 - index)
-        if index >= len(trials):
-            raise SearchError(f"the search stopped after {len(trials)} steps")
-        step = trials[index]
         if step.trial != code + bit:
             raise SearchError(f"step {index + 1} tried code {step.trial}, not {code + bit}")
         if step.passed_first or step.passed_second:
             code = step.trial
             timed = step
-    extra = trials[trim.BITS:]
-    if timed is None:
-        if len(extra) != 1 or extra[0].trial != 0:
-            raise SearchError("no bit was kept, and code 0 was not charged once more")
-        timed = extra[0]
-    elif extra:
-        raise SearchError(f"{len(extra)} steps after the search")
     return code, timed
 
 
-def offset_decided(trials):
-    """Steps whose two decisions disagree, so that the comparator's offset decided them."""
-    return sum(1 for step in trials[:trim.BITS] if step.passed_first != step.passed_second)
+def offset_decided(steps):
+    """Search steps whose two decisions disagree, so that the comparator's offset decided them."""
+    return sum(1 for step in steps[1:] if step.passed_first != step.passed_second)
 
 
 def rc(step):
@@ -127,30 +178,64 @@ def nominal(header, seed):
     return without
 
 
-def figures(text, corner, is_nominal):
-    trials = steps(text)
-    code, timed = search(trials)
-    if printed_code(text) != code:
-        raise SearchError(f"the deck found code {printed_code(text)}, its steps give {code}")
-    result = {"code": code, "rc": rc(timed), "offset_decided": offset_decided(trials)}
+def figures(steps, logic_code, corner, is_nominal):
+    code, timed = search(steps)
+    if logic_code != code:
+        raise SearchError(f"the state machine set code {logic_code}, its decisions give {code}")
+    result = {"code": code, "rc": rc(timed), "offset_decided": offset_decided(steps)}
     # The crossings outside CI have corners of their own, with no code in the table.
     if is_nominal and corner in trim.CODES:
         result["code_error"] = code - trim.corner_code(corner)
     return result
 
 
+def compile_rtl(folder):
+    iverilog = shutil.which("iverilog")
+    if iverilog is None:
+        raise SearchError("iverilog is not on PATH")
+    command = [iverilog, "-g2012", "-o", str(Path(folder) / VVP), str(COSIM_TOP), *map(str, RTL)]
+    try:
+        done = subprocess.run(command, capture_output=True, text=True, timeout=COMPILE_TIMEOUT)
+    except subprocess.TimeoutExpired as error:
+        raise SearchError("iverilog timed out") from error
+    if done.returncode != 0:
+        raise SearchError(f"iverilog exited with {done.returncode}: {done.stderr.strip()}")
+
+
+def read_record(folder, text):
+    errors = SIMULATOR_ERROR.findall(text)
+    if errors:
+        raise SearchError(f"ngspice: {errors[0].strip()}")
+    levels = decks.printed_figures(text, DECK.stem)
+    supply, top, bottom = (decks.need(levels, name, DECK.stem) for name in ("supply_v", "top_v", "bottom_v"))
+    columns = waveform.read_wrdata(Path(folder) / "search.dat", COLUMNS)
+    return columns, supply, top, bottom
+
+
+def search_currents(text):
+    """Mean supply and reference currents while the search runs, in uA."""
+    levels = decks.printed_figures(text, DECK.stem)
+    return {name: decks.need(levels, name, DECK.stem)
+            for name in ("search_vdd_ua", "search_vrefp_ua", "search_vrefn_ua")}
+
+
 def run(folder):
     header, netlist = decks.signoff_netlist()
     init = decks.spiceinit(folder)
     deck = decks.prepare(DECK, Path(folder) / "search", header, netlist, init)
+    compile_rtl(deck.parent)
     decks.run_together([deck])
     text = (deck.parent / "ngspice.log").read_text()
+    columns, supply, top, bottom = read_record(deck.parent, text)
+    tper = 1.0 / post.corner_value("fclk")
+    steps, logic_code = trials(columns, tper, supply, top, bottom)
     is_nominal = nominal(Path(header).read_text(), os.environ.get("SIGNOFF_SEED", ""))
-    return figures(text, os.environ.get("SIGNOFF_CORNER", ""), is_nominal)
+    result = figures(steps, logic_code, os.environ.get("SIGNOFF_CORNER", ""), is_nominal)
+    return {**result, **search_currents(text)}
 
 
 def main(argv=None):
-    return decks.bench_main(__doc__.splitlines()[0], run, (KeyError,), argv)
+    return decks.bench_main(__doc__.splitlines()[0], run, (KeyError, waveform.WaveformError, post.BenchError), argv)
 
 
 if __name__ == "__main__":

@@ -18,13 +18,14 @@ the first integrator with VREFP at every clock edge and, after a trip, shorts C1
 half of that clock, so the loop comes back by itself from any overload or late clock.
 
 The loop's RC products move from 0.754 of nominal at ff_hot to 1.27 at ss_cold, so the second
-integrator's C2 and Rg are scaled together by c = 0.80 + 0.05 k with a static 4-bit code k on the
-top cell's TRIM[3:0] pins, C2 as switched MIM units cut off from ZP when idle and Rg as switched
-segments at its v2 end. A replica cell, `rc_tuner`, charges Rg's resistor units into C2's MIM
-units for seven clocks and compares the result with a tap of the references, and the trim search
-bench runs a four-step successive approximation on it to find the code at each corner (5 at tt, 1
-at ss_cold, 11 at ff_hot). The whole-modulator benches run at those codes. The logic that runs the
-search on chip after reset comes next.
+integrator's C2 and Rg are scaled together by c = 0.80 + 0.05 k with a 4-bit code k, C2 as switched
+MIM units cut off from ZP when idle and Rg as switched segments at its v2 end. A replica cell,
+`rc_tuner`, charges Rg's resistor units into C2's MIM units for seven clocks and compares the result
+with a tap of the references. After RSTN rises, a state machine (`rtl/rc_search.sv`) waits 64
+clocks, checks that code 0 passes, and runs a four-step successive approximation on the replica's
+decisions; it finds code 5 at tt, 1 at ss_cold and 11 at ff_hot. The modulator runs at the middle
+code 8 until the search ends, and a manual input selects the TRIM pins instead. The
+whole-modulator benches set the code on the TRIM pins, and the start-up bench runs the search.
 
 ```
  VINP,VINN ─R1─┬─vg─┤ first opamp (Miller, CMFB) ├─v1─R2─┤ OTA2 (folded cascode) ├─v2─┤ StrongARM ├─SR─┤ DFF ├─┬─ DOUT
@@ -40,8 +41,10 @@ that holds it simulates its extracted netlist.
 
 ## Pins
 
-The top cell is `yermod` (`circuits/yermod.spice`); the datasheet gives each pin's levels and
-currents.
+The analog top cell is `yermod` (`circuits/yermod.spice`), beside `rc_tuner`
+(`circuits/rc_tuner.spice`), and the logic is `yermod_digital` (`rtl/yermod_digital.sv`: the sinc3
+decimator and the trim search behind one reset synchronizer). The datasheet gives each pin's
+levels and currents.
 
 | pin | direction | use |
 |---|---|---|
@@ -50,8 +53,12 @@ currents.
 | VREFP, VREFN | reference in | 1.35 V and 0.45 V |
 | IBIAS | bias in | 1 uA sunk into a diode-connected NMOS |
 | CLK | digital in | 2.56 MHz, the comparator decides on the rising edge |
-| TRIM[3:0] | digital in | static RC trim code k, which scales C2 and Rg by 0.80 + 0.05 k; the trim search gives 5 at tt, 1 at ss_cold and 11 at ff_hot |
+| RSTN | digital in | active low; holds the decimator and the trim search in reset, and a release starts the search |
+| MANUAL | digital in | 1 selects the TRIM pins as the trim code |
+| TRIM[3:0] | digital in | manual trim code k, which scales C2 and Rg by 0.80 + 0.05 k |
+| FOUND[3:0], DONE | digital out | code found by the search, valid while DONE is 1 |
 | DOUT | digital out | bitstream, 1 when the loop filter output is positive |
+| decimator output | digital out | 16-bit samples at 80 kS/s with a valid strobe |
 
 ## Results
 
@@ -79,8 +86,10 @@ devices are silent in transient.
 | second integrator direct-path gain, real part of v2/v1 at 100 kHz, corner's code | 0.169 to 0.206 | 0.188 | 0.193 | 0.183 | loop_int2 | schematic |
 | direct-path gain at codes 0, 8 and 15 against code 4, largest distance (%) | at most 2 | 1.14 | 0.66 | 1.21 | loop_int2 | schematic |
 | t2 at codes 0, 8 and 15 against code 4 scaled by c, largest error (%) | at most 1 | 0.64 | 0.67 | 0.66 | loop_int2 | schematic |
-| RC tuner, r c at the code that the search finds, 30 samples | 1.0 to 1.2 | 1.070 to 1.126 | 1.075 to 1.082 | 1.086 to 1.135 | trim_search | schematic |
+| RC tuner, r c at the code that the search's RTL finds, 30 samples | 1.0 to 1.2 | @TT@ | @SS@ | @FF@ | trim_search | schematic, RTL |
 | search's code at the nominal sample less the table's code | 0 | 0 | 0 | 0 | trim_search | schematic |
+| start-up with the search: code less the table's code, worse clock timing | 0 | 0 | 0 | 0 | startup | extracted, RTL |
+| trim search testbench failures, unknown outputs and wrong values after reset | 0, 0, 0 | 0, 0, 0 | | | rc_search | logic |
 | start-up, first integrator CM, worse clock timing (us) | at most 20 | 15.9 | 12.6 | 12.0 | startup | extracted |
 | start-up, second integrator CM, worse clock timing (us) | at most 20 | 14.9 | 13.5 | 11.0 | startup | extracted |
 | start-up, final CM error, first and second integrator (mV) | at most 50 | 8.5, 3.0 | 8.3, 5.6 | 9.1, 3.0 | startup | extracted |
@@ -100,7 +109,7 @@ devices are silent in transient.
 | model against transistors, DC transfer at +half and -half scale (% FS) | at most 1.5 | 0, 0.78 | 0, 0.78 | 0.78, 0 | model | model, extracted |
 | model HD3 at -6 dBFS at the corner's trim code (dBc), stretch | at most -90 | -103.1 | -99.9 | -100.7 | model | model |
 | sinc3 testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | sinc3 | logic |
-| decimator flow: route violations, slack at slow and fast, setup and hold (ns) | 0, at least 0 | 0, 300.2 and 0.51, 309.1 and 0.15 | | | flow | logic |
+| decimator and trim search flow: route violations, slack at slow and fast, setup and hold (ns) | 0, at least 0 | @FLOW@ | | | flow | logic |
 
 The first integrator is drawn with no DRC error in Magic's full rules and the kit's KLayout deck
 and an LVS match, in 90305 um2 with 4935 fF of extracted wiring capacitance. A fresh-clone run of
@@ -136,7 +145,7 @@ which takes about a minute with the model's build and writes `build/model_spectr
 ```
 
 The tests of the measurement code, the model's parameter extraction, the decimator's reference
-and benches, the flow's report parsers, the ideal-loop script, the finger merge and the cost
+and benches, the trim search's benches, the jitter and idle-tone scripts, the flow's report parsers, the ideal-loop script, the finger merge and the cost
 listing:
 
 ```
@@ -156,9 +165,11 @@ and copies its parameters into `model/params/`, `make model-sweep` writes SNDR a
 `make decimated` writes the SNDR before and after the sinc3 RTL into `model/decimated_result.md`,
 `make model-trim-step` steps the trim code by one during a tone at each corner
 (`model/trim_step_result.md`), and `make trim-table` writes the benches' trim sources
-(`benches/trim_code.inc`) from the code table in `scripts/trim.py`.
-`make sinc3` and `make flow` run the decimator's testbenches and its OpenROAD flow outside the
-sign-off. `make loop` and `make overload` reprint the ideal-loop tables, `make crossings` runs the
+(`benches/trim_code.inc`) from the code table in `scripts/trim.py`. `make model-jitter` writes
+SNDR against rms clock jitter (`model/jitter_result.md`) and `make model-idle` the idle-tone
+spectra at small DC inputs (`model/idle_result.md`), each with its datasheet plot.
+`make sinc3`, `make rc-search` and `make flow` run the decimator's testbenches, the trim search's
+testbenches and the OpenROAD flow of both outside the sign-off. `make loop` and `make overload` reprint the ideal-loop tables, `make crossings` runs the
 crossings outside CI, `make layout-plot` redraws the layout picture, and `make signoff` runs the
 whole sign-off of both configurations (CI does this too). After a sign-off, `make cost` lists the
 CPU time of every bench run in it, spec checks and faults of both configurations, as each run
@@ -171,11 +182,11 @@ whose time it cannot read.
 |---|---|
 | `circuits/` | one subcircuit file a block (`first_integrator`, `second_integrator`, `quantizer`, `feedback_dac`, `bias`, `overload_detector`, `rc_tuner`) and the top cell `yermod`; `first_integrator_core` holds the first integrator with its loops open for the loop-gain bench |
 | `layout/` | the klayout.db script that draws the first integrator, and its picture |
-| `benches/` | ngspice testbenches, one a figure group, the model's block decks, and the decimator's SystemVerilog testbenches; `whole_modulator.inc` holds the sources shared by the transient benches |
-| `scripts/` | measurement code (spectrum, bitstream, swing, settling and assistant linearity figures read from the benches' waveforms), the tone bench, the model bench and the trim search with the deck runner they share, the trim code table (`trim.py`), the decimator bench, the flow script, the finger merge of the extracted netlist, the decimated SNDR and the sign-off's cost listing |
+| `benches/` | ngspice testbenches, one a figure group, the model's block decks, the SystemVerilog testbenches of the decimator and the trim search, and the wrapper that the co-simulated benches compile; `whole_modulator.inc` holds the sources shared by the transient benches |
+| `scripts/` | measurement code (spectrum, bitstream, swing, settling and assistant linearity figures read from the benches' waveforms), the tone bench, the model bench, the trim search and the start-up bench with the deck runner they share, the trim search's testbench runner, the trim code table (`trim.py`), the decimator bench, the flow script, the finger merge of the extracted netlist, the decimated SNDR and the sign-off's cost listing |
 | `model/` | the real-number SystemVerilog model with its testbench, runner, level sweep and plots, each corner's parameters from the model bench, and the ideal continuous-time loop with its recorded results |
-| `rtl/` | the sinc3 decimator |
-| `flow/` | the decimator's OpenROAD flow settings and constraints |
+| `rtl/` | the sinc3 decimator, the trim search state machine, their reset synchronizer and `yermod_digital`, which holds them |
+| `flow/` | the OpenROAD flow settings and constraints of `yermod_digital` |
 | `signoff/` | the sign-off configurations (`yermod`, kind models, and `first_integrator`, kind analog), the locked limits (copies, never edited), the pending list, and in `crossings/` the corners used outside CI |
 | `tests/` | pytest tests, and in `tests/faults/` the planted faults |
 | `doc/` | datasheet, design review, design notes and plots |
