@@ -1,65 +1,29 @@
 import argparse
 import os
-import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
-from scripts import decks
+from scripts import decks, icarus
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ("rtl/reset_synchronizer.sv", "rtl/rc_search.sv")
 TOP_RTL = ("rtl/sinc3.sv", "rtl/yermod_digital.sv")
 CHECKER = "benches/rc_search_tb.sv"
 RESET_TEST = "benches/rc_search_reset.sv"
-SIM_TIMEOUT = 120  # s
-
-FIGURE = re.compile(r"^([a-z_]+) = (-?\d+)$")
-DETAIL_PREFIXES = ("mismatch:", "error:")
 CHECKER_FIGURES = ("cases", "steps", "split_steps", "failures")
 RESET_FIGURES = ("clocks_checked", "wrong_reset_values", "unknown_outputs")
 
 
-class BenchError(RuntimeError):
-    pass
-
-
-def parse(text, names):
-    """Integer figures `names` from a testbench's output; every other line must be a known detail."""
-    figures = {}
-    for line in text.splitlines():
-        line = line.strip()
-        if not line or line.startswith(DETAIL_PREFIXES):
-            continue
-        match = FIGURE.match(line)
-        if match is None:
-            raise BenchError(f"unparsed line: {line!r}")
-        name, value = match.groups()
-        if name not in names:
-            raise BenchError(f"unexpected figure: {line!r}")
-        if name in figures:
-            raise BenchError(f"{name} printed twice")
-        figures[name] = int(value)
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise BenchError(f"no {', '.join(missing)} line in the output")
-    return figures
+BenchError = icarus.BenchError
+parse = icarus.parse
+compile_sources = icarus.compile_sources
+simulate = icarus.simulate
 
 
 # BUILD
-def compile_sources(image, sources, *options):
-    result = subprocess.run(["iverilog", "-g2012", *options, "-o", str(image), *map(str, sources)],
-                            capture_output=True, text=True)
-    if result.returncode != 0 or not image.exists():
-        raise BenchError(f"iverilog failed on {Path(sources[-1]).name}:\n{result.stdout}{result.stderr}")
-
-
 def build(folder, tree=ROOT):
     """Both testbenches, and the mixed top elaborated alone so that its ports are checked too."""
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise BenchError(f"{tool} is not installed")
+    icarus.need_tools()
     rtl = [tree / path for path in RTL]
     images = {}
     for name, bench in (("checker", CHECKER), ("reset", RESET_TEST)):
@@ -69,18 +33,6 @@ def build(folder, tree=ROOT):
     compile_sources(folder / "yermod_digital.vvp", [*rtl, *(tree / path for path in TOP_RTL)],
                     "-s", "yermod_digital")
     return images
-
-
-def simulate(image, *plusargs):
-    try:
-        result = subprocess.run(["vvp", "-n", str(image), *plusargs], capture_output=True,
-                                text=True, timeout=SIM_TIMEOUT)
-    except subprocess.TimeoutExpired as error:
-        raise BenchError(f"{image.name} timed out after {SIM_TIMEOUT} s") from error
-    if result.returncode != 0:
-        raise BenchError(f"{image.name} exited with {result.returncode}:\n"
-                         f"{result.stdout}{result.stderr}")
-    return result.stdout
 
 
 # RUN

@@ -5,8 +5,6 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from scripts import decks, post, trim, trim_search, waveform
 
 DECK = decks.BENCHES / "ready_check.sp"

@@ -1,13 +1,11 @@
 import argparse
 import os
 import random
-import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
-from scripts import decks
+from scripts import decks, icarus
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "sinc3.sv"
@@ -26,64 +24,27 @@ RANDOM_BITS_SEED = 1303
 MODEL_TIMEOUT = 600  # s
 SIM_TIMEOUT = 120  # s
 
-FIGURE = re.compile(r"^([a-z_]+) = (-?\d+)$")
-DETAIL_PREFIXES = ("mismatch:", "error:")
 CHECKER_FIGURES = ("clocks", "samples", "failures")
 RESET_FIGURES = ("clocks_checked", "valid_pulses", "unknown_outputs")
 
 
-class BenchError(RuntimeError):
-    pass
-
-
-def parse(text, names):
-    """Integer figures `names` from a testbench's output; every other line must be a known detail."""
-    figures = {}
-    for line in text.splitlines():
-        line = line.strip()
-        if not line or line.startswith(DETAIL_PREFIXES):
-            continue
-        match = FIGURE.match(line)
-        if match is None:
-            raise BenchError(f"unparsed line: {line!r}")
-        name, value = match.groups()
-        if name not in names:
-            raise BenchError(f"unexpected figure: {line!r}")
-        if name in figures:
-            raise BenchError(f"{name} printed twice")
-        figures[name] = int(value)
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise BenchError(f"no {', '.join(missing)} line in the output")
-    return figures
+BenchError = icarus.BenchError
+parse = icarus.parse
 
 
 # BUILD
 def build(folder):
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise BenchError(f"{tool} is not installed")
+    icarus.need_tools()
     images = {}
     for name, bench in (("checker", CHECKER), ("reset", RESET_TEST)):
         image = folder / f"sinc3_{name}.vvp"
-        result = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(RTL), str(bench)],
-                                capture_output=True, text=True)
-        if result.returncode != 0 or not image.exists():
-            raise BenchError(f"iverilog failed on {bench.name}:\n{result.stdout}{result.stderr}")
+        icarus.compile_sources(image, [RTL, bench])
         images[name] = image
     return images
 
 
 def simulate(image, *plusargs):
-    try:
-        result = subprocess.run(["vvp", "-n", str(image), *plusargs], capture_output=True,
-                                text=True, timeout=SIM_TIMEOUT)
-    except subprocess.TimeoutExpired as error:
-        raise BenchError(f"{image.name} timed out after {SIM_TIMEOUT} s") from error
-    if result.returncode != 0:
-        raise BenchError(f"{image.name} exited with {result.returncode}:\n"
-                         f"{result.stdout}{result.stderr}")
-    return result.stdout
+    return icarus.simulate(image, *plusargs, timeout=SIM_TIMEOUT)
 
 
 # STIMULI
