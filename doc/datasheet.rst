@@ -166,15 +166,15 @@ Performance
      - loop_int2, schematic
    * - start-up, CM of first and second integrator within 1%, worse clock timing (us)
      - at most 20
-     - 15.9 and 14.9
-     - 12.6 and 13.5
+     - 12.2 and 13.8
+     - 12.6 and 13.1
      - 12.0 and 11.0
      - startup, extracted
    * - start-up, final CM error of first and second integrator (mV)
      - at most 50
      - 8.5 and 3.0
-     - 8.3 and 5.6
-     - 9.1 and 3.0
+     - 8.4 and 5.6
+     - 9.1 and 2.8
      - startup, extracted
    * - overload recovery error after 2 x full scale (% FS)
      - at most 2
@@ -239,13 +239,13 @@ Performance
      - rc_search, logic
    * - start-up with the search, code less the table's code, worse clock timing
      - 0
-     - @SUTT@
-     - @SUSS@
-     - @SUFF@
+     - 0
+     - 0
+     - 0
      - startup, extracted and RTL
    * - decimator and trim search flow, route violations, setup and hold slack at slow and fast (ns)
      - 0, at least 0
-     - @FLOW@
+     - 0, 94.94 and 0.29, 96.64 and 0.10
      -
      -
      - flow, logic
@@ -595,7 +595,9 @@ the single record that the main job draws, so the bitstream reads 0.13 dB above 
 the performance table, which is the mean of four tones.
 
 The stock OpenROAD flow places and routes it together with the trim search as
-``yermod_digital`` on sky130hd (``scripts/flow.py``, ``make flow``) at 2.56 MHz, with @FLOWTEXT@.
+``yermod_digital`` on sky130hd (``scripts/flow.py``, ``make flow``) at 2.56 MHz, with 996 cells on a 172.59 by 172.59 um die. Its routed design has no DRC or antenna violation, and
+with a 5% derate the worst setup and hold slacks are 94.94 and 0.29 ns at the slow corner and 96.64
+and 0.10 ns at the fast corner.
 The replica's decision changes only in the low half of the clock, so its input is given 0.75 of
 the period, and the worst setup path runs from it.
 
@@ -726,15 +728,15 @@ the search, and times the replica's charge at the code that the logic sets.
      - trim_search, schematic
    * - replica r c at the code found, 30 mismatch samples
      - 1.0 to 1.2
-     - @TTRC@
-     - @SSRC@
-     - @FFRC@
+     - 1.072 to 1.126
+     - 1.077 to 1.143
+     - 1.092 to 1.176
      - trim_search, schematic
    * - codes found in those samples
      -
-     - @TTCODES@
-     - @SSCODES@
-     - @FFCODES@
+     - 5 and 6
+     - 1 and 2
+     - 11 to 13
      - trim_search, schematic
    * - mean current while the search runs, VDD, VREFP and VREFN (uA)
      -
@@ -812,7 +814,7 @@ the trim, at code 4 where C2 and Rg have their design values, and at each corner
 
 The model's own best codes lie one step higher at every corner (72.69, 72.46 and 72.76 dB at codes
 6, 2 and 12 in scratch runs of four records), so the tuner's target could move up by half a step.
-We kept it at r c = 1.105, where the replica's 90 mismatch samples keep @ROOM@ of room to the upper
+We kept it at r c = 1.105, where the replica's 90 mismatch samples keep 0.024 of room to the upper
 limit of the tuned range.
 
 On-chip search
@@ -865,7 +867,10 @@ supply forward-biases that junction from a low-impedance rail, which can pull th
 or trigger latch-up. The references should ramp with VDD (or after it) and fall with it (or
 before it). The start-up figures in the performance table are for references, bias current and input common mode
 ramping with VDD over 10 us from zero, with every capacitor discharged, both with the clock running
-through the ramp and with the clock starting only at its end.
+through the ramp and with the clock starting only at its end. RSTN rises 1 us after the ramp,
+the trim search runs on the transistor tuner with the state machine's RTL, and the figures are
+read over an 80 us record, after the search has set the code (at about 60 us). RSTN must rise
+only after the references have settled (known limits).
 
 Overload
 --------

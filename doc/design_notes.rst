@@ -776,6 +776,15 @@ Time points of the co-simulated search
    left the count within 0.2%. The cost is kept, because the row needs the code that the RTL
    sets on the transistors, and ``make cost`` lists it.
 
+   The fresh-clone run of ``.ci/run`` on 2366c44 (empty HOME, ``CI=true``, 17:03 to 17:34 on 8
+   cores, the machine of the 96488cc run) took 31.4 minutes (1885 s), exit 0, with SIGNOFF PASS
+   for both configurations: the spec check of ``signoff/yermod.toml`` in 1806 s (51 rows) and its
+   five faults in 34 s. ``make cost`` listed 191.5 CPU-minutes in 379 runs, against 155.0 for
+   96488cc: the start-up bench 42.6 (7.2 before), the trim search 9.4 (2.6, now 140 clocks from
+   RSTN with the RTL), the flow of the decimator and the search 4.4 (2.5), the search's logic
+   bench 0.0, and the tone 44.1, vg_swing 22.2, model 20.6, dc_transfer 14.7 and the detector
+   14.7 as before within the machine's spread. Both budgets hold on this machine.
+
 Model
 -----
 

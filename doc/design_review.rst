@@ -357,9 +357,10 @@ the rows that cover it.
        lands.
      - ``make cost``. The trim adds 21% to the CPU of every whole-modulator clock (the supply
        deck at tt, before and after, side by side; design notes, section Simulation cost). The
-       fresh-clone ``.ci/run`` of 96488cc took 27 minutes and 155.0 CPU-minutes here, within the
-       budget, and 82.5 minutes and 497.3 CPU-minutes for a9f2379 on a slower machine, outside
-       it. The on-chip search's logic is not built yet.
+       fresh-clone ``.ci/run`` of 96488cc took 27 minutes and 155.0 CPU-minutes here, and with
+       the on-chip search (2366c44) 31.4 minutes and 191.5 CPU-minutes, within the budget, most
+       of the rise in the start-up bench's co-simulation. The run of a9f2379 on a slower machine
+       took 82.5 minutes and 497.3 CPU-minutes, outside it.
    * - 37
      - A trim step of 0.1 leaves the tuner about 3% of r, and a comparator with 20 mV of offset
        sigma picks the wrong code.

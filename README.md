@@ -86,13 +86,13 @@ devices are silent in transient.
 | second integrator direct-path gain, real part of v2/v1 at 100 kHz, corner's code | 0.169 to 0.206 | 0.188 | 0.193 | 0.183 | loop_int2 | schematic |
 | direct-path gain at codes 0, 8 and 15 against code 4, largest distance (%) | at most 2 | 1.14 | 0.66 | 1.21 | loop_int2 | schematic |
 | t2 at codes 0, 8 and 15 against code 4 scaled by c, largest error (%) | at most 1 | 0.64 | 0.67 | 0.66 | loop_int2 | schematic |
-| RC tuner, r c at the code that the search's RTL finds, 30 samples | 1.0 to 1.2 | @TT@ | @SS@ | @FF@ | trim_search | schematic, RTL |
+| RC tuner, r c at the code that the search's RTL finds, 30 samples | 1.0 to 1.2 | 1.072 to 1.126 | 1.077 to 1.143 | 1.092 to 1.176 | trim_search | schematic, RTL |
 | search's code at the nominal sample less the table's code | 0 | 0 | 0 | 0 | trim_search | schematic |
 | start-up with the search: code less the table's code, worse clock timing | 0 | 0 | 0 | 0 | startup | extracted, RTL |
 | trim search testbench failures, unknown outputs and wrong values after reset | 0, 0, 0 | 0, 0, 0 | | | rc_search | logic |
-| start-up, first integrator CM, worse clock timing (us) | at most 20 | 15.9 | 12.6 | 12.0 | startup | extracted |
-| start-up, second integrator CM, worse clock timing (us) | at most 20 | 14.9 | 13.5 | 11.0 | startup | extracted |
-| start-up, final CM error, first and second integrator (mV) | at most 50 | 8.5, 3.0 | 8.3, 5.6 | 9.1, 3.0 | startup | extracted |
+| start-up, first integrator CM, worse clock timing (us) | at most 20 | 12.2 | 12.6 | 12.0 | startup | extracted |
+| start-up, second integrator CM, worse clock timing (us) | at most 20 | 13.8 | 13.1 | 11.0 | startup | extracted |
+| start-up, final CM error, first and second integrator (mV) | at most 50 | 8.5, 3.0 | 8.4, 5.6 | 9.1, 2.8 | startup | extracted |
 | overload recovery (% FS) | at most 2 | 0 | 0 | 0.78 | overload | extracted |
 | input-referred noise, 20 Hz to 20 kHz (uVrms) | at most 40 | 24.6 | 24.3 | 25.9 | noise | extracted, .noise estimate |
 | assistant HD3 at half scale, first-stage current (dBc) | at most -61 | -70.4 | -75.3 | -73.2 | assist_sweep | schematic |
@@ -109,13 +109,13 @@ devices are silent in transient.
 | model against transistors, DC transfer at +half and -half scale (% FS) | at most 1.5 | 0, 0.78 | 0, 0.78 | 0.78, 0 | model | model, extracted |
 | model HD3 at -6 dBFS at the corner's trim code (dBc), stretch | at most -90 | -103.1 | -99.9 | -100.7 | model | model |
 | sinc3 testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | sinc3 | logic |
-| decimator and trim search flow: route violations, slack at slow and fast, setup and hold (ns) | 0, at least 0 | @FLOW@ | | | flow | logic |
+| decimator and trim search flow: route violations, slack at slow and fast, setup and hold (ns) | 0, at least 0 | 0, 94.94 and 0.29, 96.64 and 0.10 | | | flow | logic |
 
 The first integrator is drawn with no DRC error in Magic's full rules and the kit's KLayout deck
 and an LVS match, in 90305 um2 with 4935 fF of extracted wiring capacitance. A fresh-clone run of
-`.ci/run` on commit 96488cc took 27 minutes on 8 cores, and `make cost` listed 155.0 CPU-minutes
-in 377 runs for its sign-off; the same run of a9f2379 on a slower machine took 82.5 minutes and
-497.3 CPU-minutes (design notes, section Simulation cost). The tone row is
+`.ci/run` on commit 2366c44 took 31.4 minutes on 8 cores, and `make cost` listed 191.5
+CPU-minutes in 379 runs for its sign-off; the run of a9f2379 on a slower machine took 82.5 minutes
+and 497.3 CPU-minutes (design notes, section Simulation cost). The tone row is
 judged on two 2048-clock records, so the specification's 72 dB is judged on the model, whose
 parameters come from block simulations at each corner (`model/params`, `make model-params`).
 SNDR against level is recorded in `model/sweep_result.md` (`make model-sweep`). What is not met
