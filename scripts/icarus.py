@@ -42,9 +42,12 @@ def need_tools():
             raise BenchError(f"{tool} is not installed")
 
 
-def compile_sources(image, sources, *options):
-    result = subprocess.run(["iverilog", "-g2012", *options, "-o", str(image), *map(str, sources)],
-                            capture_output=True, text=True)
+def compile_sources(image, sources, *options, timeout=None):
+    try:
+        result = subprocess.run(["iverilog", "-g2012", *options, "-o", str(image), *map(str, sources)],
+                                capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise BenchError(f"iverilog timed out on {Path(sources[-1]).name}") from error
     if result.returncode != 0 or not Path(image).exists():
         raise BenchError(f"iverilog failed on {Path(sources[-1]).name}:\n{result.stdout}{result.stderr}")
 

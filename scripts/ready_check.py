@@ -20,12 +20,9 @@ def charges(columns, supply):
     strobes = trim_search.edges(time, columns["tuner_clk"], half, False)
     found = []
     for start, end in zip(starts, ends):
-        after = strobes[strobes > end]
-        if len(after) < 2:
-            raise trim_search.SearchError(f"the charge at {start * 1e6:.2f} us has no two decisions")
-        first, second = (trim_search.value_at(time, columns["dout"], instant - trim_search.READ_BEFORE) > half
-                         for instant in after[:2])
-        found.append((float(start), trim_search.bits_at(columns, "t", start, half), first, not second))
+        reads = trim_search.decision_reads(strobes, end, f"the charge at {start * 1e6:.2f} us")
+        first, second = trim_search.passes(columns, reads, half)
+        found.append((float(start), trim_search.bits_at(columns, "t", start, half), first, second))
     return found
 
 
@@ -36,9 +33,8 @@ def run(folder):
     trim_search.compile_rtl(deck.parent)
     decks.run_together([deck])
     text = (deck.parent / "ngspice.log").read_text()
-    levels = decks.printed_figures(text, DECK.stem)
-    supply = decks.need(levels, "supply_v", DECK.stem)
-    columns = waveform.read_wrdata(deck.parent / "search.dat", COLUMNS)
+    columns, levels, _ = trim_search.read_record(deck.parent, text, COLUMNS, DECK)
+    supply = levels["supply_v"]
     steps = charges(columns, supply)
     if not steps:
         raise trim_search.SearchError("the record holds no charge of the replica")

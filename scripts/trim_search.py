@@ -4,14 +4,13 @@ own RTL finds on the transistor replica, and the replica's RC at that code."""
 import os
 import re
 import shutil
-import subprocess
 import sys
 from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
 
-from scripts import decks, post, trim, waveform
+from scripts import decks, icarus, post, trim, waveform
 
 DECK = decks.BENCHES / "trim_search.sp"
 RTL = (decks.ROOT / "rtl" / "rc_search.sv", decks.ROOT / "rtl" / "reset_synchronizer.sv")
@@ -73,6 +72,22 @@ def first_crossing(time, signal, level, start, end):
     return crossings[0] - start if crossings else 0.0
 
 
+def decision_reads(strobes, end, charge):
+    """The instants, just before the end of the first two comparator strobes after a charge, at
+    which its two decisions are read."""
+    after = strobes[strobes > end]
+    if len(after) < 2:
+        raise SearchError(f"{charge} is followed by {len(after)} comparator strobes, two are needed")
+    return after[:2] - READ_BEFORE
+
+
+def passes(columns, reads, half):
+    """Whether each decision says that the replica passed the tap: DOUT high with SWAP low, and
+    DOUT low with SWAP high."""
+    first, second = (value_at(columns["time"], columns["dout"], instant) > half for instant in reads)
+    return first, not second
+
+
 def trials(columns, tper, supply, top, bottom):
     """Every charge of the record as a Step, in order, and the code that the RTL set at its end.
 
@@ -100,17 +115,14 @@ def trials(columns, tper, supply, top, bottom):
         level_one = x_start + (1 - np.exp(-1)) * (top - x_start)
         if value_at(time, columns["rst"], start) > half:
             raise SearchError(f"charge {index} starts while RST is high")
-        after = strobes[strobes > end]
-        if len(after) < 2:
-            raise SearchError(f"charge {index} is followed by {len(after)} comparator strobes, two are needed")
-        reads = after[:2] - READ_BEFORE
+        reads = decision_reads(strobes, end, f"charge {index}")
         if index < len(starts) and reads[1] > starts[index]:
             raise SearchError(f"charge {index + 1} starts before the decisions of charge {index}")
         swaps = [value_at(time, columns["swap"], instant) > half for instant in reads]
         if swaps != [False, True]:
             raise SearchError(f"charge {index}: SWAP reads {swaps} at its two decisions")
-        first, second = (value_at(time, columns["dout"], instant) > half for instant in reads)
-        found.append(Step(bits_at(columns, "t", start, half), first, not second,
+        first, second = passes(columns, reads, half)
+        found.append(Step(bits_at(columns, "t", start, half), first, second,
                           first_crossing(time, columns["xtuner.x"], level_half, start, end),
                           first_crossing(time, columns["xtuner.x"], level_one, start, end)))
     if not found:
@@ -190,32 +202,27 @@ def figures(steps, logic_code, corner, is_nominal):
 
 
 def compile_rtl(folder):
-    iverilog = shutil.which("iverilog")
-    if iverilog is None:
+    if shutil.which("iverilog") is None:
         raise SearchError("iverilog is not on PATH")
-    command = [iverilog, "-g2012", "-o", str(Path(folder) / VVP), str(COSIM_TOP), *map(str, RTL)]
     try:
-        done = subprocess.run(command, capture_output=True, text=True, timeout=COMPILE_TIMEOUT)
-    except subprocess.TimeoutExpired as error:
-        raise SearchError("iverilog timed out") from error
-    if done.returncode != 0:
-        raise SearchError(f"iverilog exited with {done.returncode}: {done.stderr.strip()}")
+        icarus.compile_sources(Path(folder) / VVP, [COSIM_TOP, *RTL], timeout=COMPILE_TIMEOUT)
+    except icarus.BenchError as error:
+        raise SearchError(str(error)) from error
 
 
-def read_record(folder, text):
+def read_record(folder, text, names=COLUMNS, deck=DECK):
+    """The record's columns, and the supply and reference levels that the deck printed."""
     errors = SIMULATOR_ERROR.findall(text)
     if errors:
         raise SearchError(f"ngspice: {errors[0].strip()}")
-    levels = decks.printed_figures(text, DECK.stem)
-    supply, top, bottom = (decks.need(levels, name, DECK.stem) for name in ("supply_v", "top_v", "bottom_v"))
-    columns = waveform.read_wrdata(Path(folder) / "search.dat", COLUMNS)
-    return columns, supply, top, bottom
+    printed = decks.printed_figures(text, deck.stem)
+    levels = {name: decks.need(printed, name, deck.stem) for name in ("supply_v", "top_v", "bottom_v")}
+    return waveform.read_wrdata(Path(folder) / "search.dat", names), levels, printed
 
 
-def search_currents(text):
+def search_currents(printed):
     """Mean supply and reference currents while the search runs, in uA."""
-    levels = decks.printed_figures(text, DECK.stem)
-    return {name: decks.need(levels, name, DECK.stem)
+    return {name: decks.need(printed, name, DECK.stem)
             for name in ("search_vdd_ua", "search_vrefp_ua", "search_vrefn_ua")}
 
 
@@ -226,12 +233,12 @@ def run(folder):
     compile_rtl(deck.parent)
     decks.run_together([deck])
     text = (deck.parent / "ngspice.log").read_text()
-    columns, supply, top, bottom = read_record(deck.parent, text)
+    columns, levels, printed = read_record(deck.parent, text)
     tper = 1.0 / post.corner_value("fclk")
-    steps, logic_code = trials(columns, tper, supply, top, bottom)
+    steps, logic_code = trials(columns, tper, levels["supply_v"], levels["top_v"], levels["bottom_v"])
     is_nominal = nominal(Path(header).read_text(), os.environ.get("SIGNOFF_SEED", ""))
     result = figures(steps, logic_code, os.environ.get("SIGNOFF_CORNER", ""), is_nominal)
-    return {**result, **search_currents(text)}
+    return {**result, **search_currents(printed)}
 
 
 def main(argv=None):
