@@ -722,9 +722,9 @@ the search, and times the replica's charge at the code that the logic sets.
      - trim_search, schematic
    * - replica r c at that code, nominal sample
      -
-     - 1.073
-     - 1.079
-     - 1.091
+     - 1.075
+     - 1.081
+     - 1.095
      - trim_search, schematic
    * - replica r c at the code found, 30 mismatch samples
      - 1.0 to 1.2
