@@ -1,13 +1,19 @@
 // Runs the RC trim search against a behavioural rc_tuner and checks its steps, codes and result.
 module rc_search_tb;
     localparam int BITS = 4;
-    localparam int STEP_CLOCKS = 12;
     localparam int CHARGE_CLOCKS = 7;
-    localparam int RETRY_CLOCKS = STEP_CLOCKS + 64;
+    localparam int CHECK_CHARGE_CLOCKS = 14;
+    localparam int STEP_CLOCKS = CHARGE_CLOCKS + 5;
+    localparam int CHECK_CLOCKS = CHECK_CHARGE_CLOCKS + 5;
+    localparam int RETRY_CLOCKS = CHECK_CLOCKS + 64;
     localparam int FIRST_STEP = 66;        // edges from the rstn release, two of them in the synchronizer
     localparam int RESET_CLOCKS = 3;
     localparam int REPORTED = 20;          // mismatch lines printed before going quiet
     localparam real OFFSET = 0.8;          // codes, below the ready check's margin at code 0
+    // Codes of margin that the ready check's doubled charge adds at code 0: the replica there
+    // reaches the tap at twice the RC of a search step, about 22 codes of 0.05 at r c = 1.1,
+    // so fewer are taken here.
+    localparam real CHECK_CODES = 10.0;
 
     logic clk = 1'b0;
     logic rstn = 1'b0;
@@ -28,7 +34,8 @@ module rc_search_tb;
                    .tuner_rst, .tuner_chg, .tuner_strobe, .tuner_swap, .tuner_code);
 
     // REPLICA SETTINGS
-    int true_code = 0;                     // largest code whose replica reaches the tap
+    int true_code = 0;                     // largest code whose replica reaches the tap, below 0
+                                           // when even code 0 falls short in a search step
     real offset = 0.0;                     // comparator offset in codes
     int ramp_attempts = 0;                 // ready checks made while the references ramp
     real lag = 0.0;                        // codes lost by the replica on a ramping reference
@@ -44,6 +51,7 @@ module rc_search_tb;
     bit watching = 1'b0;
     int edges = 0;                         // rising edges since the rstn release
     int phase = -1;                        // cycle of the running step, -1 before the first
+    int step_length = STEP_CLOCKS;         // clocks of the running step
     int charge_run = 0;
     int checks_started = 0;
     int seen_trials[$];
@@ -59,24 +67,26 @@ module rc_search_tb;
     endfunction
 
     // STEP PATTERN
-    // tuner_rst, tuner_chg, tuner_strobe and tuner_swap by cycle of a step
-    function automatic logic [3:0] pattern(int cycle);
+    // tuner_rst, tuner_chg, tuner_strobe and tuner_swap by cycle of a step with this charge
+    function automatic logic [3:0] pattern(int cycle, int charge);
         if (cycle == 0)
             return 4'b1000;
-        if (cycle >= 2 && cycle < 2 + CHARGE_CLOCKS)
+        if (cycle >= 2 && cycle < 2 + charge)
             return 4'b0100;
-        if (cycle == 9)
+        if (cycle == 2 + charge)
             return 4'b0010;
-        if (cycle == 10)
+        if (cycle == 3 + charge)
             return 4'b0011;
         return 4'b0000;
     endfunction
 
     // REPLICA
-    // The held voltage sits above the tap by (true_code + 0.5 - trial) codes. DOUT is 1 when the
-    // comparator's positive input wins, and SWAP puts the replica on the negative input.
+    // The held voltage sits above the tap by (true_code + 0.5 - trial) codes after a search
+    // step, and by CHECK_CODES more after the ready check, the only step at code 0. DOUT is 1
+    // when the comparator's positive input wins, and SWAP puts the replica on the negative input.
     function automatic bit comparator(int trial, bit swap, bit ramping);
-        real margin = true_code + 0.5 - trial - (ramping ? lag : 0.0);
+        real margin = true_code + 0.5 - trial + (trial == 0 ? CHECK_CODES : 0.0)
+                      - (ramping ? lag : 0.0);
         return swap ? (offset - margin > 0.0) : (margin + offset > 0.0);
     endfunction
 
@@ -111,6 +121,7 @@ module rc_search_tb;
                 start += RETRY_CLOCKS;
             attempt += 1;
         end
+        start += CHECK_CLOCKS - STEP_CLOCKS;
         for (int index = BITS - 1; index >= 0; index--) begin
             int trial = result | (1 << index);
             start += STEP_CLOCKS;
@@ -150,8 +161,9 @@ module rc_search_tb;
             controls = {tuner_rst, tuner_chg, tuner_strobe, tuner_swap};
             wanted_code = manual ? trim : done ? found : 4'b1000;
 
-            if (tuner_rst === 1'b1 && (phase < 0 || phase >= STEP_CLOCKS - 1)) begin
+            if (tuner_rst === 1'b1 && (phase < 0 || phase >= step_length - 1)) begin
                 phase = 0;
+                step_length = tuner_code === 4'd0 ? CHECK_CLOCKS : STEP_CLOCKS;
                 seen_trials.push_back(tuner_code);
                 seen_starts.push_back(edges);
                 steps += 1;
@@ -161,17 +173,18 @@ module rc_search_tb;
                 phase += 1;
             end
 
-            if (phase >= 0 && phase < STEP_CLOCKS) begin
-                if (controls !== pattern(phase))
+            if (phase >= 0 && phase < step_length) begin
+                if (controls !== pattern(phase, step_length - 5))
                     fail($sformatf("step %0d cycle %0d rst chg strobe swap %b, expected %b",
-                                   seen_trials.size(), phase, controls, pattern(phase)));
+                                   seen_trials.size(), phase, controls,
+                                   pattern(phase, step_length - 5)));
                 if (tuner_en !== 1'b1)
                     fail($sformatf("tuner_en %b in cycle %0d of a step", tuner_en, phase));
                 if (tuner_code !== 4'(seen_trials[$]))
                     fail($sformatf("tuner_code moved to %b in cycle %0d", tuner_code, phase));
-                if (phase == 10)
+                if (phase == step_length - 2)
                     step_decisions[0] = decision;
-                if (phase == 11) begin
+                if (phase == step_length - 1) begin
                     step_decisions[1] = decision;
                     split_steps += step_decisions[0] == step_decisions[1];
                 end
@@ -184,7 +197,7 @@ module rc_search_tb;
             if (tuner_chg === 1'b1) begin
                 charge_run += 1;
             end else begin
-                if (charge_run != 0 && charge_run != CHARGE_CLOCKS)
+                if (charge_run != 0 && charge_run != step_length - 5)
                     fail($sformatf("%0d clocks of charge", charge_run));
                 charge_run = 0;
             end
@@ -222,6 +235,7 @@ module rc_search_tb;
         repeat (RESET_CLOCKS) @(negedge clk);
         edges = 0;
         phase = -1;
+        step_length = STEP_CLOCKS;
         charge_run = 0;
         checks_started = 0;
         done_edge = -1;
@@ -279,13 +293,23 @@ module rc_search_tb;
             run_case(k, -OFFSET, 0, 0.0);
         end
 
+        // SLOW PASSIVES ON A HOT DIE
+        // Code 0 falls short in a search step but passes the ready check, so the search ends
+        // at code 0.
+        for (int k = -3; k < 0; k++) begin
+            run_case(k, 0.0, 0, 0.0);
+            run_case(k, OFFSET, 0, 0.0);
+            run_case(k, -OFFSET, 0, 0.0);
+        end
+
         // RAMPING REFERENCES
-        // A lag of true_code + 1 leaves the replica half a code short at code 0, which the
-        // offset turns into split decisions, so the check must still fail.
-        run_case(5, 0.0, 1, 20.0);
-        run_case(11, 0.0, 3, 20.0);
-        run_case(9, OFFSET, 2, 10.0);
-        run_case(3, -OFFSET, 1, 4.0);
+        // A lag of true_code + CHECK_CODES + 1 leaves the replica half a code short in the
+        // ready check, which the offset turns into split decisions, so the check must still fail.
+        run_case(5, 0.0, 1, 30.0);
+        run_case(11, 0.0, 3, 30.0);
+        run_case(9, OFFSET, 2, 20.0);
+        run_case(3, -OFFSET, 1, 14.0);
+        run_case(-2, 0.0, 2, 10.0);
 
         // MANUAL CODE
         true_code = 6;

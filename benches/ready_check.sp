@@ -2,14 +2,16 @@ Yermod RC tuner ready check on ramping references, transistor replica and the se
 
 .param tper={1/fclk}
 .param ref_ramp=60u
+.param ref_top={vrefp}
+.param ref_bottom={vrefn}
 .csparam run_stop={400/fclk}
 
 * SUPPLIES
 VDD vdd 0 {vdd}
 * The references ramp from zero while RSTN is already high, as with an external reference that
-* starts late.
-VREFP vrefp 0 PWL(0 0 {ref_ramp} {vrefp})
-VREFN vrefn 0 PWL(0 0 {ref_ramp} {vrefn})
+* starts late. The bench script also runs them held at levels of its own.
+VREFP vrefp 0 PWL(0 0 {ref_ramp} {ref_top})
+VREFN vrefn 0 PWL(0 0 {ref_ramp} {ref_bottom})
 
 * CLOCK AND RESET
 VCLK clk 0 PULSE(0 {vdd} {0.5*tper} 1n 1n {0.5*tper-1n} {tper})

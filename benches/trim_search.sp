@@ -1,7 +1,7 @@
 Yermod RC tuner trim search testbench, transistor replica and the search's own RTL
 
 .param tper={1/fclk}
-.csparam run_stop={140/fclk}
+.csparam run_stop={150/fclk}
 .csparam tper={1/fclk}
 
 * SUPPLIES
@@ -50,7 +50,7 @@ meas tran supply_v find v(vdd) at=1n
 meas tran top_v find v(vrefp) at=1n
 meas tran bottom_v find v(vrefn) at=1n
 let search_from = 68 * tper
-let search_to = 127 * tper
+let search_to = 134 * tper
 meas tran vdd_a avg i(vdd) from=$&search_from to=$&search_to
 meas tran vrefp_a avg i(vrefp) from=$&search_from to=$&search_to
 meas tran vrefn_a avg i(vrefn) from=$&search_from to=$&search_to

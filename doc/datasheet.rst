@@ -245,7 +245,7 @@ Performance
      - startup, extracted and RTL
    * - decimator and trim search flow, route violations, setup and hold slack at slow and fast (ns)
      - 0, at least 0
-     - 0, 94.94 and 0.29, 96.64 and 0.10
+     - 0, 95.25 and 0.58, 96.75 and 0.14
      -
      -
      - flow, logic
@@ -595,9 +595,10 @@ the single record that the main job draws, so the bitstream reads 0.13 dB above 
 the performance table, which is the mean of four tones.
 
 The stock OpenROAD flow places and routes it together with the trim search as
-``yermod_digital`` on sky130hd (``scripts/flow.py``, ``make flow``) at 2.56 MHz, with 996 cells on a 172.59 by 172.59 um die. Its routed design has no DRC or antenna violation, and
-with a 5% derate the worst setup and hold slacks are 94.94 and 0.29 ns at the slow corner and 96.64
-and 0.10 ns at the fast corner.
+``yermod_digital`` on sky130hd (``scripts/flow.py``, ``make flow``) at 2.56 MHz, with 1014 cells
+on a 173.75 by 173.75 um die. Its routed design has no DRC or antenna violation, and with a 5%
+derate the worst setup and hold slacks are 95.25 and 0.58 ns at the slow corner and 96.75 and
+0.14 ns at the fast corner.
 The replica's decision changes only in the low half of the clock, so its input is given 0.75 of
 the period, and the worst setup path runs from it.
 
@@ -697,11 +698,13 @@ touched, because a single-bit loop keeps its shape when t1 alone changes.
 The code that brings r c nearest 1.1 is found on a replica, the ``rc_tuner`` cell. Two Rg units
 charge C2's 16 fixed units and the trim units of the candidate code from VREFN towards VREFP for
 seven clocks, and a StrongARM compares the held voltage with the 11/15 tap of a res_high_po
-divider between the references. The tap is reached at r c = 1.105. The comparator decides twice
-with its inputs swapped, and a bit is dropped only when both decisions say that the replica fell
-short of the tap, so the comparator's offset of several mV can only keep a bit that lies within
-that offset of the target. With EN low the divider is cut and the comparator held in reset, and
-the cell draws below 1 nA. The ``trim_search`` bench runs the search state machine's own RTL in
+divider between the references. The tap is reached at r c = 1.105. Code 0 gives the lowest
+c, 0.80, so where the replica reads above the tap even there (slow passives on a hot die) every
+bit is dropped and the search ends at code 0. The comparator decides twice with its inputs
+swapped, and a bit is dropped only when both decisions say that the replica fell short of the
+tap, so the comparator's offset of several mV can only keep a bit that lies within that offset
+of the target. With EN low the divider is cut and the comparator held in reset, and the cell
+draws below 1 nA. The ``trim_search`` bench runs the search state machine's own RTL in
 Icarus against the transistor cell (ngspice ``d_cosim``), from the release of RSTN to the end of
 the search, and times the replica's charge at the code that the logic sets.
 
@@ -738,11 +741,18 @@ the search, and times the replica's charge at the code that the logic sets.
      - 1 and 2
      - 11 to 13
      - trim_search, schematic
-   * - mean current while the search runs, VDD, VREFP and VREFN (uA)
+   * - at 70 C with res and cap high, ss at 1.62 V and ff at 1.98 V: DONE risen, codes found and
+       replica r c, 30 mismatch samples
+     - DONE, 1.0 to 1.2
      -
-     - 0.06, 1.12, 0.81
-     - 0.05, 1.07, 0.74
-     - 0.11, 1.20, 0.93
+     - DONE, 0 and 1, 1.051 to 1.120
+     - DONE, 0, 1.120 to 1.130
+     - trim_search, schematic
+   * - mean current from the ready check to DONE, VDD, VREFP and VREFN (uA)
+     -
+     - 0.05, 1.06, 0.78
+     - 0.04, 1.02, 0.72
+     - 0.10, 1.12, 0.88
      - trim_search, schematic
    * - second integrator t2 at the corner's code over 8 Ts
      -
@@ -821,10 +831,11 @@ On-chip search
 ~~~~~~~~~~~~~~
 
 The search state machine (``rtl/rc_search.sv``) sits in ``yermod_digital`` with the decimator,
-behind one two-flop synchronizer of RSTN. Its steps are 12 clocks long: one clock of replica
-reset, one idle clock, seven clocks of charge, and two comparator decisions in the low halves of
-the next two clocks, with SWAP high for the second. The comparator's clock is the inverted CLK
-gated by the state machine's strobe.
+behind one two-flop synchronizer of RSTN. Its search steps are 12 clocks long: one clock of
+replica reset, one idle clock, seven clocks of charge, and two comparator decisions in the low
+halves of the next two clocks, with SWAP high for the second. The ready check before them is the
+same step with fourteen clocks of charge, 19 clocks long. The comparator's clock is the inverted
+CLK gated by the state machine's strobe.
 
 .. list-table::
    :header-rows: 1
@@ -835,28 +846,51 @@ gated by the state machine's strobe.
      - synchronizer; the decimator and the search held in reset
    * - 2 to 66
      - wait with the tuner awake, so the divider tap settles
-   * - 66 to 78
-     - ready check: code 0 must pass with both decisions, else another 64-clock wait and check
-   * - 78 to 126
+   * - 66 to 85
+     - ready check: code 0 charged for fourteen clocks must pass with both decisions, else
+       another 64-clock wait and check
+   * - 85 to 133
      - four search steps from bit 3 down
-   * - 126
+   * - 133
      - DONE rises, FOUND holds the code, the tuner sleeps
 
 The modulator runs at the middle code 8 until DONE rises, and at FOUND after it. With settled
-references DONE rises 126 clocks (49.2 us) after the RSTN release; in the start-up bench, with
-RSTN released 1 us after the 10 us supply ramp, it rose at 59.96 us with the clock running through
-the ramp and at 60.20 us with the clock from its end, at every corner. MANUAL selects TRIM[3:0]
+references DONE rises 133 clocks (52.0 us) after the RSTN release; in the start-up bench, with
+RSTN released 1 us after the 10 us supply ramp, it rose at 62.70 us with the clock running through
+the ramp and at 62.93 us with the clock from its end, at every corner. MANUAL selects TRIM[3:0]
 instead of the search's code. The tuner draws about 1 uA from VREFP while it searches and its
 divider's 0.33 uA through the wait, and below 1 nA after DONE.
 
-The ready check stops a search whose replica reads slow, because code 0 passes with about 8% of
-RC to spare once the references have settled. It does not stop a search on references that are
-still rising. With RSTN already high while VREFP and VREFN ramp from zero over 60 us and VDD is
-up (``make ready-ramp``, transistor replica with the state machine's RTL, nominal sample), the
-check passed at 26.8 us at tt and ff_hot, with VREFP at 0.60 V, and the search ended at code 12
-against 5 and 11. At ss_cold the first check failed and the second, at 56.5 us, led to code 1,
-the right one. RSTN must therefore be released after the references have settled; a search that
-cannot run on rising references is not built yet (known limits).
+The ready check stops a search on absent references. Its fourteen clocks of charge reach the tap
+at twice the RC of a search step, so with settled references code 0 passes it at every RC that
+the corners and crossings give, up to r c = 1.13 at code 0 with slow passives on a hot die, where
+an RC charge ends about 0.19 of the reference span above the tap. The ``make ready-ramp`` runs
+(transistor replica with the state machine's RTL, nominal sample, RSTN already high and VDD up)
+give what it does and does not stop:
+
+.. list-table::
+   :header-rows: 1
+
+   * - references
+     - tt
+     - ss_cold
+     - ff_hot
+   * - VREFP and VREFN at zero
+     - every check fails
+     - every check fails
+     - every check fails
+   * - held at 0.50 and 0.44 V
+     - every check fails
+     - every check fails
+     - passes, code 15
+   * - ramping from zero over 60 us
+     - passes at 26.8 us, code 8
+     - passes at 26.8 us, code 12
+     - passes at 26.8 us, code 12
+
+The settled codes are 5, 1 and 11. RSTN must therefore be released after the references have
+settled; a search that cannot run on rising or too close references is not built yet (known
+limits).
 
 Supply and reference sequence
 -----------------------------
@@ -869,7 +903,7 @@ before it). The start-up figures in the performance table are for references, bi
 ramping with VDD over 10 us from zero, with every capacitor discharged, both with the clock running
 through the ramp and with the clock starting only at its end. RSTN rises 1 us after the ramp,
 the trim search runs on the transistor tuner with the state machine's RTL, and the figures are
-read over an 80 us record, after the search has set the code (at about 60 us). RSTN must rise
+read over an 80 us record, after the search has set the code (at about 63 us). RSTN must rise
 only after the references have settled (known limits).
 
 Overload
@@ -914,7 +948,8 @@ Known limits
   opamps' gain (80 dB in both changes it by at most 0.3 dB) nor the trim code limits it, because
   the loop alone tops out near 72.7 to 73.0 dB and the noise takes 0.4 to 0.55 dB.
 - The trim search can run on references that are still rising, when RSTN is released before
-  they settle, and then ends at a wrong code (12 against 5 at tt, ``make ready-ramp``).
+  they settle, and then ends at a wrong code (8 against 5 at tt and 12 against 1 at ss_cold,
+  ``make ready-ramp``), and at ff_hot on references held 60 mV apart (code 15).
 - Idle tones stand 29 to 35 dB over the median in-band bin for DC inputs of 0.1% and 0.3% of
   full scale at every corner, and inputs up to 0.02% of full scale give no output change (model,
   ``make model-idle``). A dither mode is not built.

@@ -356,6 +356,26 @@ Ready check passed on rising references
    settle. A second search that must agree with the first, or a detector of settled references,
    is the next step, and the item stays in ``signoff/pending``.
 
+Search never ended with slow passives on a hot die
+   At ff, 1.98 V and 70 C with res_high_po and MIM high (corner ``ff_rc_high``) the replica read
+   r c = 1.120 to 1.130 at code 0, above the tap's 1.105, so the ready check, which then needed
+   code 0 to pass the search's seven-clock charge, failed in all 31 runs, and DONE never rose.
+   At ss, 1.62 V and 70 C with the same passives (``ss_hot_rc_high``) 3 of 30 samples failed in
+   the same way at r c = 1.054, where code 0 clears the tap by only about 15 mV, within the
+   comparator's offset (``signoff sim signoff/yermod.toml trim_search --corner
+   ff_rc_high,ss_hot_rc_high --samples 30`` on the earlier RTL). The sign-off had run the search
+   at tt, ss_cold and ff_hot only, and the trim search's crossing run (section Crossings) was
+   made before the state machine and its check existed. The check now charges
+   fourteen clocks, which reach the tap at twice the search's RC; for an RC charge at r c = 1.13
+   that ends 0.19 of the reference span (about 170 mV) above the tap. The search then drops every
+   bit at those corners and ends at code 0, and both corners are in the sign-off's rows
+   ``trim_done`` and ``trim_rc``. What the check still stops is a search on references too close
+   together to resolve: with VREFP and VREFN at zero, and with them held at 0.50 and 0.44 V, it
+   failed at every attempt (``ready_check`` deck at tt with its references changed by hand). It
+   no longer stops the first search on ramping references at ss_cold, which the seven-clock check
+   had stopped by chance (section Ready check passed on rising references; ``make ready-ramp``
+   now ends at code 8 at tt, 12 at ss_cold and 12 at ff_hot, against 5, 1 and 11).
+
 Crossings
 ---------
 
@@ -417,12 +437,16 @@ settling at 13.0 us or less, the assistant drive lag at 1.42 ns or less and the 
 gain between 0.179 and 0.189. The whole-modulator benches were not run at the crossings again.
 
 Trim codes at the crossings
-   The trim search and ``loop_int2`` ran at the crossings after the trim was added
-   (``signoff sim signoff/yermod.toml trim_search loop_int2 --corner ff_hot --at vdd=1.62
-   --samples 0`` and ``signoff sim signoff/crossings/yermod.toml trim_search loop_int2 --corner
-   ff_rc_high,ss_rc_low --samples 0``). The search found code 11 (r c 1.094) at ff_hot with
-   1.62 V, code 0 (1.118) with RC high and code 13 (1.068) with RC low, and every trim row of
-   ``loop_int2`` held (direct path within 1.19% of code 4, margins from 69.9 degrees). The benches
+   With the state machine's RTL and its fourteen-clock ready check, the search finds code 11
+   (r c 1.097) at ff_hot with 1.62 V (``signoff sim signoff/yermod.toml trim_search --corner
+   ff_hot --at vdd=1.62 --samples 0``), code 13 (1.070) with RC low (``signoff sim
+   signoff/crossings/yermod.toml trim_search --corner ss_rc_low --samples 0``), and code 0 with
+   RC high, where the sign-off's own rows run it (``trim_done`` and ``trim_rc`` at
+   ``ff_rc_high``, and at ss, 1.62 V and 70 C with RC high, ``ss_hot_rc_high``). ``loop_int2``
+   ran at the same crossings when the trim was added (``signoff sim signoff/yermod.toml loop_int2
+   --corner ff_hot --at vdd=1.62 --samples 0`` and ``signoff sim signoff/crossings/yermod.toml
+   loop_int2 --corner ff_rc_high,ss_rc_low --samples 0``), and every trim row held (direct path
+   within 1.19% of code 4, margins from 69.9 degrees). The benches
    pick their code by temperature, and the crossing corners share their temperatures with ff_hot
    and ss_cold, so the whole-modulator benches run there at codes 11 and 1, not at the codes that
    the tuner finds. With RC high and code 11, t2 reads 5.85 us, 1.87 times 8 Ts, so those

@@ -347,8 +347,8 @@ the rows that cover it.
        rest, with RSTN released 1 us after the supply ramp, at every corner with both clock
        timings, and fails unless the code equals the table's (the trim search bench's).
        Still open: with RSTN high while the references rise (``make ready-ramp``), the check
-       passed on the ramp and the search ended at code 12 at tt, so a search on ramping
-       references is not yet impossible by design (``signoff/pending``).
+       passes on the ramp and the search ends at code 8 at tt and 12 at ss_cold, so a search
+       on ramping references is not yet impossible by design (``signoff/pending``).
    * - 36
      - A 45-minute CI budget did not close, because the savings named in the plan came to about
        40 CPU-minutes and everything that the calibration adds costs more.
@@ -384,3 +384,8 @@ the rows that cover it.
      - The datasheet gives the droop and the SNDR of the model's bitstream before and after the
        RTL.
      - ``make decimated`` (``model/decimated_result.md``) and ``tests/test_decimated.py``.
+   * - 40
+     - Slow passives on a hot die put code 0 above the tap, so the ready check repeats for ever.
+     - high
+     - The check charges twice as long.
+     - ``trim_done``, ``trim_rc`` at ``ff_rc_high`` and ``ss_hot_rc_high``.

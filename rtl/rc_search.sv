@@ -21,11 +21,13 @@ module rc_search #(
     localparam logic [3:0] MIDDLE = 4'b1000;
 
     // CYCLES OF ONE STEP
+    // A search step charges seven clocks, which reach the tap at RC = 1.105 times the value at
+    // c = 1. The ready check charges fourteen, which reach it at twice that, so with settled
+    // references code 0 passes the check at every corner, slow passives on a hot die too (r c
+    // up to 1.13 at code 0 there), and the check stops a search on absent references.
     localparam logic [5:0] CHARGE_START = 6'd1;    // CHG rises at the edge after this cycle
-    localparam logic [5:0] CHARGE_END = 6'd8;      // seven clocks of charge
-    localparam logic [5:0] FIRST_READ = 6'd9;
-    localparam logic [5:0] SECOND_READ = 6'd10;
-    localparam logic [5:0] LAST_CYCLE = 6'd11;
+    localparam logic [5:0] SEARCH_CHARGE = 6'd7;
+    localparam logic [5:0] CHECK_CHARGE = 6'd14;
 
     typedef enum logic [1:0] {SLEEP, CHECK, SEARCH, FINISHED} state_t;
 
@@ -37,6 +39,7 @@ module rc_search #(
     logic       passed;
     logic       agreed;
     logic [3:0] next_bit;
+    logic [5:0] charge_end;                // cycle at whose end CHG falls
 
     // RESET
     if (SYNCHRONIZE) begin : synchronized
@@ -51,6 +54,9 @@ module rc_search #(
     assign passed = first | ~decision;
     assign agreed = first & ~decision;
     assign next_bit = trial_bit >> 1;
+
+    // STEP
+    assign charge_end = CHARGE_START + (state == CHECK ? CHECK_CHARGE : SEARCH_CHARGE);
 
     // STATE MACHINE
     always_ff @(posedge clk or negedge reset_n) begin
@@ -88,22 +94,22 @@ module rc_search #(
                             tuner_rst <= 1'b0;
                         CHARGE_START:
                             tuner_chg <= 1'b1;
-                        CHARGE_END: begin
+                        charge_end: begin
                             tuner_chg <= 1'b0;
                             tuner_strobe <= 1'b1;
                         end
-                        FIRST_READ: begin
+                        charge_end + 6'd1: begin
                             first <= decision;
                             tuner_swap <= 1'b1;
                         end
-                        SECOND_READ: begin
+                        charge_end + 6'd2: begin
                             tuner_strobe <= 1'b0;
                             tuner_swap <= 1'b0;
                             first <= state == CHECK ? agreed : passed;
                             if (state == SEARCH && passed)
                                 found <= tuner_code;
                         end
-                        LAST_CYCLE:
+                        charge_end + 6'd3:
                             if (state == CHECK && !first) begin
                                 state <= SLEEP;
                                 count <= '0;

@@ -1,5 +1,6 @@
-"""The RC trim search with RSTN high while the references ramp from zero: every charge of the
-replica, the ready checks and the code that the state machine sets, on transistors."""
+"""The RC trim search with RSTN high while the references ramp from zero, and while they stay
+too close together to resolve: every charge of the replica, the ready checks and the code that the
+state machine sets, on transistors."""
 
 import os
 import sys
@@ -9,6 +10,9 @@ from scripts import decks, post, trim, trim_search, waveform
 
 DECK = decks.BENCHES / "ready_check.sp"
 COLUMNS = trim_search.COLUMNS + ("vrefp", "vrefn")
+# References held from the start: absent, and 60 mV apart near the bottom of their range.
+HELD = {"absent": {"ref_ramp": "1n", "ref_top": "0", "ref_bottom": "0"},
+        "close": {"ref_ramp": "1n", "ref_top": "0.50", "ref_bottom": "0.44"}}
 
 
 def charges(columns, supply):
@@ -26,32 +30,45 @@ def charges(columns, supply):
     return found
 
 
-def run(folder):
-    header, netlist = decks.signoff_netlist()
-    init = decks.spiceinit(folder)
-    deck = decks.prepare(DECK, Path(folder) / "ramp", header, netlist, init)
-    trim_search.compile_rtl(deck.parent)
-    decks.run_together([deck])
+def record(folder, deck):
+    """The charges and the end of one run, with a line for each charge on standard error."""
     text = (deck.parent / "ngspice.log").read_text()
     columns, levels, _ = trim_search.read_record(deck.parent, text, COLUMNS, DECK)
     supply = levels["supply_v"]
     steps = charges(columns, supply)
     if not steps:
-        raise trim_search.SearchError("the record holds no charge of the replica")
+        raise trim_search.SearchError(f"{deck.parent.name}: the record holds no charge of the replica")
     for start, code, first, second in steps:
-        print(f"charge at {start * 1e6:.2f} us: code {code}, passed {int(first)} and {int(second)}, "
-              f"VREFP {trim_search.value_at(columns['time'], columns['vrefp'], start):.3f} V")
+        print(f"{deck.parent.name}: charge at {start * 1e6:.2f} us: code {code}, passed {int(first)} and "
+              f"{int(second)}, VREFP {trim_search.value_at(columns['time'], columns['vrefp'], start):.3f} V",
+              file=sys.stderr)
     checks = [step for step in steps if step[1] == 0]
     result = {"charges": len(steps), "failed_checks": sum(1 for step in checks if not (step[2] and step[3])),
               "first_check_us": checks[0][0] * 1e6 if checks else 0.0}
     done = columns["done"][-1] > supply / 2
     result["done"] = int(done)
     if done:
-        code = trim_search.bits_at(columns, "f", columns["time"][-1], supply / 2)
-        result["code"] = code
-        corner = os.environ.get("SIGNOFF_CORNER", "")
-        if corner in trim.CODES:
-            result["code_error"] = code - trim.corner_code(corner)
+        result["code"] = trim_search.bits_at(columns, "f", columns["time"][-1], supply / 2)
+    return result
+
+
+def run(folder):
+    header, netlist = decks.signoff_netlist()
+    init = decks.spiceinit(folder)
+    runs = {"ramp": decks.prepare(DECK, Path(folder) / "ramp", header, netlist, init)}
+    for name, params in HELD.items():
+        runs[name] = decks.prepare(DECK, Path(folder) / name, header, netlist, init, params)
+    for deck in runs.values():
+        trim_search.compile_rtl(deck.parent)
+    decks.run_together(list(runs.values()))
+    result = record(folder, runs["ramp"])
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if result["done"] and corner in trim.CODES:
+        result["code_error"] = result["code"] - trim.corner_code(corner)
+    for name in HELD:
+        held = record(folder, runs[name])
+        result[f"{name}_failed_checks"] = held["failed_checks"]
+        result[f"{name}_done"] = held["done"]
     return result
 
 

@@ -27,8 +27,9 @@ DESIGN_TAU = RESISTOR_UNITS * UNIT_OHMS * trim.UNITS_NOMINAL * UNIT_FARADS
 SHAPE_TOLERANCE = 0.03  # the 63% time against twice the 39% time
 
 # SEQUENCE
-CHARGE_CLOCKS = 7
-CHARGE_TOLERANCE = 2e-9  # s, on the seven clocks of charge
+CHARGE_CLOCKS = 7         # a search step
+CHECK_CHARGE_CLOCKS = 14  # the ready check, the only charge at code 0
+CHARGE_TOLERANCE = 2e-9   # s, on the clocks of charge
 RESET_TOLERANCE = 10e-3  # V, replica against VREFN when the charge starts
 READ_BEFORE = 1e-9       # s, decision read this long before the strobe ends
 STEPS = 1 + trim.BITS    # the ready check at code 0, then the search
@@ -89,23 +90,31 @@ def passes(columns, reads, half):
 
 
 def trials(columns, tper, supply, top, bottom):
-    """Every charge of the record as a Step, in order, and the code that the RTL set at its end.
+    """Every charge of the record as a Step, in order, and the code that the RTL set at its end,
+    or None if DONE is still low there.
 
-    A charge runs from the rising to the falling edge of the replica's gated CHG. Its two
-    decisions are DOUT just before the end of the first two comparator strobes after it, the
-    first with SWAP low and the second with SWAP high.
+    A charge runs from the rising to the falling edge of the replica's gated CHG, for seven
+    clocks in a search step and fourteen in the ready check at code 0. Its two decisions are
+    DOUT just before the end of the first two comparator strobes after it, the first with SWAP
+    low and the second with SWAP high.
     """
     time = columns["time"]
     half = supply / 2
     starts = edges(time, columns["xtuner.chg_on"], half, True)
     ends = edges(time, columns["xtuner.chg_on"], half, False)
     strobes = edges(time, columns["tuner_clk"], half, False)
+    # A charge that the end of the record cuts short is no step.
+    if len(starts) == len(ends) + 1:
+        starts = starts[:-1]
     if len(starts) != len(ends) or np.any(ends < starts):
         raise SearchError(f"{len(starts)} charges start and {len(ends)} end")
     found = []
     for index, (start, end) in enumerate(zip(starts, ends), start=1):
-        if abs(end - start - CHARGE_CLOCKS * tper) > CHARGE_TOLERANCE:
-            raise SearchError(f"charge {index} lasts {(end - start) / tper:.4f} clocks, not {CHARGE_CLOCKS}")
+        trial = bits_at(columns, "t", start, half)
+        clocks = CHECK_CHARGE_CLOCKS if trial == 0 else CHARGE_CLOCKS
+        if abs(end - start - clocks * tper) > CHARGE_TOLERANCE:
+            raise SearchError(f"charge {index} at code {trial} lasts {(end - start) / tper:.4f} clocks, "
+                              f"not {clocks}")
         # The replica floats for the clock between reset and charge and leaks 2 to 6 mV up,
         # so its time constant is timed from where the charge starts.
         x_start = value_at(time, columns["xtuner.x"], start)
@@ -122,14 +131,14 @@ def trials(columns, tper, supply, top, bottom):
         if swaps != [False, True]:
             raise SearchError(f"charge {index}: SWAP reads {swaps} at its two decisions")
         first, second = passes(columns, reads, half)
-        found.append(Step(bits_at(columns, "t", start, half), first, second,
+        found.append(Step(trial, first, second,
                           first_crossing(time, columns["xtuner.x"], level_half, start, end),
                           first_crossing(time, columns["xtuner.x"], level_one, start, end)))
     if not found:
         raise SearchError("the record holds no charge of the replica")
     last = time[-1]
     if value_at(time, columns["done"], last) <= half:
-        raise SearchError("the state machine has not ended its search by the end of the record")
+        return found, None
     return found, bits_at(columns, "f", last, half)
 
 
@@ -195,7 +204,7 @@ def figures(steps, logic_code, corner, is_nominal):
     if logic_code != code:
         raise SearchError(f"the state machine set code {logic_code}, its decisions give {code}")
     result = {"code": code, "rc": rc(timed), "offset_decided": offset_decided(steps)}
-    # The crossings outside CI have corners of their own, with no code in the table.
+    # The crossing corners of passives against transistors have no code in the table.
     if is_nominal and corner in trim.CODES:
         result["code_error"] = code - trim.corner_code(corner)
     return result
@@ -236,9 +245,15 @@ def run(folder):
     columns, levels, printed = read_record(deck.parent, text)
     tper = 1.0 / post.corner_value("fclk")
     steps, logic_code = trials(columns, tper, levels["supply_v"], levels["top_v"], levels["bottom_v"])
+    # A search that has not ended has no code and no RC, so their rows fail on the missing figure.
+    if logic_code is None:
+        checks = [step for step in steps if step.trial == 0]
+        print(f"DONE still low at the end of the record, after {len(checks)} ready checks; "
+              f"r c at code 0 {rc(checks[0]):.4f}" if checks else "", file=sys.stderr)
+        return {"done": 0, "ready_checks": len(checks), **search_currents(printed)}
     is_nominal = nominal(Path(header).read_text(), os.environ.get("SIGNOFF_SEED", ""))
     result = figures(steps, logic_code, os.environ.get("SIGNOFF_CORNER", ""), is_nominal)
-    return {**result, **search_currents(printed)}
+    return {"done": 1, **result, **search_currents(printed)}
 
 
 def main(argv=None):

@@ -53,12 +53,13 @@ def test_keep_rule_fault_is_caught(tmp_path):
 
 # MUTATIONS
 @pytest.mark.parametrize("old, new", [
-    ("CHARGE_END = 6'd8", "CHARGE_END = 6'd7"),
+    ("SEARCH_CHARGE = 6'd7", "SEARCH_CHARGE = 6'd6"),
+    ("CHECK_CHARGE = 6'd14", "CHECK_CHARGE = 6'd7"),
     ("WAIT_CLOCKS = 64", "WAIT_CLOCKS = 63"),
     ("tuner_swap <= 1'b1", "tuner_swap <= 1'b0"),
     ("6'd0:\n", "6'd2:\n"),
     ("first <= state == CHECK ? agreed : passed", "first <= passed"),
-], ids=["short_charge", "short_wait", "no_swap", "reset_into_charge", "check_on_one_vote"])
+], ids=["short_charge", "check_as_short_as_a_step", "short_wait", "no_swap", "reset_into_charge", "check_on_one_vote"])
 def test_timing_and_rule_mutations_are_caught(tmp_path, old, new):
     tree = tmp_path / "tree"
     shutil.copytree(rc_search_bench.ROOT / "rtl", tree / "rtl")

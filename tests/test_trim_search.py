@@ -107,22 +107,26 @@ TPER = 1 / 2.56e6
 SUPPLY, TOP, BOTTOM = 1.8, 1.35, 0.45
 
 
-def record(codes_and_passes, found, charge_clocks=7, swapped=False, done=True):
-    """A synthetic record of the replica: per step one clock of reset, a gap, the charge, and two
-    strobes, with the replica's time constant at each code."""
-    step_clocks = 12
+def record(codes_and_passes, found, charge_clocks=7, check_clocks=14, swapped=False, done=True,
+           cut=0):
+    """A synthetic record of the replica: per step one clock of reset, a gap, the charge (longer at
+    code 0, the ready check), and two strobes, with the replica's time constant at each code. A
+    cut ends the record that many clocks into the last step's charge."""
+    charges = [check_clocks if code == 0 else charge_clocks for code, _, _ in codes_and_passes]
+    begins = np.concatenate(([2], 2 + np.cumsum([clocks + 5 for clocks in charges])))
     points = 400
-    total = 2 + step_clocks * len(codes_and_passes) + 4
+    total = begins[-1] + 4 if not cut else begins[-2] + 2 + cut
     time = np.arange(total * points) * TPER / points
     names = trim_search.COLUMNS
     columns = {name: np.zeros_like(time) for name in names}
     columns["time"] = time
     columns["xtuner.x"][:] = BOTTOM
     for index, (code, passed, rc) in enumerate(codes_and_passes):
-        begin = (2 + index * step_clocks) * TPER
+        step_clocks = charges[index] + 5
+        begin = begins[index] * TPER
         reset = (time >= begin) & (time < begin + TPER)
         charge_start = begin + 2 * TPER
-        charge_end = charge_start + charge_clocks * TPER
+        charge_end = charge_start + charges[index] * TPER
         charging = (time >= charge_start) & (time < charge_end)
         held = time >= charge_end
         columns["rst"][reset] = SUPPLY
@@ -173,14 +177,29 @@ def test_record_with_a_short_charge_fails():
         trim_search.trials(record(SEARCH_FIVE, 5, charge_clocks=6), TPER, SUPPLY, TOP, BOTTOM)
 
 
+def test_record_with_a_ready_check_of_seven_clocks_fails():
+    with pytest.raises(trim_search.SearchError, match="code 0 lasts 7.0000 clocks, not 14"):
+        trim_search.trials(record(SEARCH_FIVE, 5, check_clocks=7), TPER, SUPPLY, TOP, BOTTOM)
+
+
 def test_record_with_swap_reversed_fails():
     with pytest.raises(trim_search.SearchError, match="SWAP"):
         trim_search.trials(record(SEARCH_FIVE, 5, swapped=True), TPER, SUPPLY, TOP, BOTTOM)
 
 
-def test_record_without_an_ended_search_fails():
-    with pytest.raises(trim_search.SearchError, match="not ended"):
-        trim_search.trials(record(SEARCH_FIVE, 5, done=False), TPER, SUPPLY, TOP, BOTTOM)
+def test_record_without_an_ended_search_has_no_code():
+    steps, logic_code = trim_search.trials(record(SEARCH_FIVE, 5, done=False), TPER, SUPPLY, TOP, BOTTOM)
+    assert logic_code is None
+    assert len(steps) == 5
+
+
+def test_failed_checks_with_a_charge_cut_by_the_record_end():
+    """Code 0 short of the tap twice, the second check cut three clocks into its charge."""
+    checks = [(0, False, 1.12), (0, False, 1.12)]
+    steps, logic_code = trim_search.trials(record(checks, 0, done=False, cut=3), TPER, SUPPLY, TOP, BOTTOM)
+    assert logic_code is None
+    assert [(step.trial, step.passed_first, step.passed_second) for step in steps] == [(0, False, False)]
+    assert trim_search.rc(steps[0]) == pytest.approx(1.12, rel=2e-3)
 
 
 def test_record_where_the_logic_disagrees_fails():

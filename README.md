@@ -22,10 +22,12 @@ integrator's C2 and Rg are scaled together by c = 0.80 + 0.05 k with a 4-bit cod
 MIM units cut off from ZP when idle and Rg as switched segments at its v2 end. A replica cell,
 `rc_tuner`, charges Rg's resistor units into C2's MIM units for seven clocks and compares the result
 with a tap of the references. After RSTN rises, a state machine (`rtl/rc_search.sv`) waits 64
-clocks, checks that code 0 passes, and runs a four-step successive approximation on the replica's
-decisions; it finds code 5 at tt, 1 at ss_cold and 11 at ff_hot. The modulator runs at the middle
-code 8 until the search ends, and a manual input selects the TRIM pins instead. The
-whole-modulator benches set the code on the TRIM pins, and the start-up bench runs the search.
+clocks, checks that code 0 passes a charge of twice the search's length, which absent references
+fail, and runs a four-step successive approximation on the replica's decisions; it finds code 5
+at tt, 1 at ss_cold and 11 at ff_hot, and code 0 with slow passives on a hot die. The modulator
+runs at the middle code 8 until the search ends, and a manual input selects the TRIM pins
+instead. The whole-modulator benches set the code on the TRIM pins, and the start-up bench runs
+the search.
 
 ```
  VINP,VINN ─R1─┬─vg─┤ first opamp (Miller, CMFB) ├─v1─R2─┤ OTA2 (folded cascode) ├─v2─┤ StrongARM ├─SR─┤ DFF ├─┬─ DOUT
@@ -88,6 +90,7 @@ devices are silent in transient.
 | t2 at codes 0, 8 and 15 against code 4 scaled by c, largest error (%) | at most 1 | 0.64 | 0.67 | 0.66 | loop_int2 | schematic |
 | RC tuner, r c at the code that the search's RTL finds, 30 samples | 1.0 to 1.2 | 1.072 to 1.126 | 1.077 to 1.143 | 1.092 to 1.176 | trim_search | schematic, RTL |
 | search's code at the nominal sample less the table's code | 0 | 0 | 0 | 0 | trim_search | schematic |
+| RC tuner at 70 C with res and cap high, in the column of its process (ff at 1.98 V, ss at 1.62 V): DONE risen, codes and r c, 30 samples | DONE, 1.0 to 1.2 | | DONE, 0 and 1, 1.051 to 1.120 | DONE, 0, 1.120 to 1.130 | trim_search | schematic, RTL |
 | start-up with the search: code less the table's code, worse clock timing | 0 | 0 | 0 | 0 | startup | extracted, RTL |
 | trim search testbench failures, unknown outputs and wrong values after reset | 0, 0, 0 | 0, 0, 0 | | | rc_search | logic |
 | start-up, first integrator CM, worse clock timing (us) | at most 20 | 12.2 | 12.6 | 12.0 | startup | extracted |
@@ -109,7 +112,7 @@ devices are silent in transient.
 | model against transistors, DC transfer at +half and -half scale (% FS) | at most 1.5 | 0, 0.78 | 0, 0.78 | 0.78, 0 | model | model, extracted |
 | model HD3 at -6 dBFS at the corner's trim code (dBc), stretch | at most -90 | -103.1 | -99.9 | -100.7 | model | model |
 | sinc3 testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | sinc3 | logic |
-| decimator and trim search flow: route violations, slack at slow and fast, setup and hold (ns) | 0, at least 0 | 0, 94.94 and 0.29, 96.64 and 0.10 | | | flow | logic |
+| decimator and trim search flow: route violations, slack at slow and fast, setup and hold (ns) | 0, at least 0 | 0, 95.25 and 0.58, 96.75 and 0.14 | | | flow | logic |
 
 The first integrator is drawn with no DRC error in Magic's full rules and the kit's KLayout deck
 and an LVS match, in 90305 um2 with 4935 fF of extracted wiring capacitance. A fresh-clone run of
