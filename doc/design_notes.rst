@@ -369,7 +369,10 @@ Search never ended with slow passives on a hot die
    fourteen clocks, which reach the tap at twice the search's RC; for an RC charge at r c = 1.13
    that ends 0.19 of the reference span (about 170 mV) above the tap. The search then drops every
    bit at those corners and ends at code 0, and both corners are in the sign-off's rows
-   ``trim_done`` and ``trim_rc``. What the check still stops is a search on references too close
+   ``trim_done`` and ``trim_rc``. From rest (``signoff sim signoff/yermod.toml startup --corner
+   ff_rc_high,ss_hot_rc_high --samples 0``) DONE rose at 62.70 and 62.93 us with code 0 on the
+   trim pins at both corners and both clock timings, and every start-up row held (15.7 and
+   16.1 us at ``ff_rc_high``). What the check still stops is a search on references too close
    together to resolve: with VREFP and VREFN at zero, and with them held at 0.50 and 0.44 V, it
    failed at every attempt (``ready_check`` deck at tt with its references changed by hand). It
    no longer stops the first search on ramping references at ss_cold, which the seven-clock check
