@@ -106,10 +106,11 @@ bench: extracted
 signoff: extracted
 	signoff run $(CONFIG)
 	signoff run signoff/first_integrator.toml
+	signoff run signoff/trim_crossings.toml
 
-# CPU time of every run of the last sign-off of both configurations, as each run printed it
+# CPU time of every run of the last sign-off of each configuration, as each run printed it
 cost:
-	$(PYTHON) -m scripts.cost build/signoff/yermod build/signoff/first_integrator
+	$(PYTHON) -m scripts.cost
 
 # the trim search with RSTN high while the references ramp from zero, outside CI
 .PHONY: ready-ramp

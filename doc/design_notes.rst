@@ -362,22 +362,34 @@ Search never ended with slow passives on a hot die
    code 0 to pass the search's seven-clock charge, failed in all 31 runs, and DONE never rose.
    At ss, 1.62 V and 70 C with the same passives (``ss_hot_rc_high``) 3 of 30 samples failed in
    the same way at r c = 1.054, where code 0 clears the tap by only about 15 mV, within the
-   comparator's offset (``signoff sim signoff/yermod.toml trim_search --corner
-   ff_rc_high,ss_hot_rc_high --samples 30`` on the earlier RTL). The sign-off had run the search
-   at tt, ss_cold and ff_hot only, and the trim search's crossing run (section Crossings) was
-   made before the state machine and its check existed. The check now charges
-   fourteen clocks, which reach the tap at twice the search's RC; for an RC charge at r c = 1.13
-   that ends 0.19 of the reference span (about 170 mV) above the tap. The search then drops every
-   bit at those corners and ends at code 0, and both corners are in the sign-off's rows
-   ``trim_done`` and ``trim_rc``. From rest (``signoff sim signoff/yermod.toml startup --corner
-   ff_rc_high,ss_hot_rc_high --samples 0``) DONE rose at 62.70 and 62.93 us with code 0 on the
-   trim pins at both corners and both clock timings, and every start-up row held (15.7 and
-   16.1 us at ``ff_rc_high``). What the check still stops is a search on references too close
-   together to resolve: with VREFP and VREFN at zero, and with them held at 0.50 and 0.44 V, it
-   failed at every attempt (``ready_check`` deck at tt with its references changed by hand). It
-   no longer stops the first search on ramping references at ss_cold, which the seven-clock check
-   had stopped by chance (section Ready check passed on rising references; ``make ready-ramp``
-   now ends at code 8 at tt, 12 at ss_cold and 12 at ff_hot, against 5, 1 and 11).
+   comparator's offset (``signoff run signoff/trim_crossings.toml`` on the earlier RTL, 33 of 60
+   samples outside). The sign-off had run the search at tt, ss_cold and ff_hot only, and the trim
+   search's crossing run (section Crossings) was made before the state machine and its check
+   existed.
+
+   The check now charges fourteen clocks, which reach the tap at twice the search's RC. For an RC
+   charge at r c = 1.13 that ends 0.19 of the reference span (about 170 mV) above the tap. The
+   search then drops every bit at those corners and ends at code 0. Both corners have the rows
+   ``trim_done`` and ``trim_rc`` in a configuration of their own, ``signoff/trim_crossings.toml``,
+   which CI runs beside the others (below, Crossing corners in the main configuration). From rest
+   (``signoff sim signoff/crossings/yermod.toml startup --corner ff_rc_high,ss_hot_rc_high
+   --samples 0``) DONE rose at 62.70 and 62.93 us with code 0 on the trim pins at both corners and
+   both clock timings, and every start-up row held (15.7 and 16.1 us at ``ff_rc_high``).
+
+   What the check still stops is a search on absent references. With VREFP and VREFN at zero it
+   failed at every attempt at tt, ss_cold and ff_hot, and with them held at 0.50 and 0.44 V at tt
+   and ss_cold, as the seven-clock check did (``make ready-ramp``, which runs both beside the
+   ramp). It no longer stops the first search on ramping references at ss_cold, which the
+   seven-clock check had stopped by chance (section Ready check passed on rising references).
+   ``make ready-ramp`` now ends at code 8 at tt, 12 at ss_cold and 12 at ff_hot, against 5, 1 and
+   11.
+
+Crossing corners in the main configuration
+   The two crossings first went into ``signoff/yermod.toml`` as corners of the trim rows. Every
+   locked row without a corner list then ran there too (the DC transfer, loop, offset, noise,
+   start-up and model benches), the spec check took 2234 s against 1806 s, and the model bench
+   failed at ``ff_rc_high``, which has no trim code in the table (fresh-clone ``.ci/run`` of
+   9cd09f0, exit 1). The corners and their two rows now stand in ``signoff/trim_crossings.toml``.
 
 Crossings
 ---------
@@ -444,8 +456,8 @@ Trim codes at the crossings
    (r c 1.097) at ff_hot with 1.62 V (``signoff sim signoff/yermod.toml trim_search --corner
    ff_hot --at vdd=1.62 --samples 0``), code 13 (1.070) with RC low (``signoff sim
    signoff/crossings/yermod.toml trim_search --corner ss_rc_low --samples 0``), and code 0 with
-   RC high, where the sign-off's own rows run it (``trim_done`` and ``trim_rc`` at
-   ``ff_rc_high``, and at ss, 1.62 V and 70 C with RC high, ``ss_hot_rc_high``). ``loop_int2``
+   RC high, where the rows of ``signoff/trim_crossings.toml`` run it (at ``ff_rc_high``, and at
+   ss, 1.62 V and 70 C with RC high, ``ss_hot_rc_high``). ``loop_int2``
    ran at the same crossings when the trim was added (``signoff sim signoff/yermod.toml loop_int2
    --corner ff_hot --at vdd=1.62 --samples 0`` and ``signoff sim signoff/crossings/yermod.toml
    loop_int2 --corner ff_rc_high,ss_rc_low --samples 0``), and every trim row held (direct path

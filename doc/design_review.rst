@@ -388,4 +388,4 @@ the rows that cover it.
      - Slow passives on a hot die put code 0 above the tap, so the ready check repeats for ever.
      - high
      - The check charges twice as long.
-     - ``trim_done``, ``trim_rc`` at ``ff_rc_high`` and ``ss_hot_rc_high``.
+     - ``trim_done`` and ``trim_rc`` in ``signoff/trim_crossings.toml``.

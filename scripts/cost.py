@@ -10,7 +10,7 @@ from pathlib import Path
 # zeroes ngspice's count, so its analysis times add up. A command bench prints its own figure.
 ANALYSIS = re.compile(r"^\s*Total analysis time \(seconds\) = (\S+)\s*$", re.MULTILINE)
 OWN = re.compile(r"^\s*cpu_s\s*=\s*(\S+)\s*$", re.MULTILINE)
-DEFAULT_RUNS = ("build/signoff/yermod", "build/signoff/first_integrator")
+DEFAULT_RUNS = ("build/signoff/yermod", "build/signoff/first_integrator", "build/signoff/trim_crossings")
 LOGS = ("run.log", "command.log")
 
 

@@ -67,8 +67,8 @@ levels and currents.
 The figures below come from transistor-level simulation in ngspice. Rows marked extracted simulate
 the drawn first integrator's extracted netlist (Magic's, with its parallel fingers merged), and
 the others the schematic. Each row's figure is from the sign-off as CI runs it
-(`signoff run signoff/yermod.toml` and `signoff run signoff/first_integrator.toml`, bench named in
-the row). Noise is an estimate from .noise, because ngspice has no periodic noise analysis and its
+(`signoff run` of `signoff/yermod.toml`, `signoff/first_integrator.toml` and
+`signoff/trim_crossings.toml`, bench named in the row). Noise is an estimate from .noise, because ngspice has no periodic noise analysis and its
 devices are silent in transient.
 
 | row | limit | tt | ss_cold | ff_hot | bench | netlist |
@@ -190,6 +190,6 @@ whose time it cannot read.
 | `model/` | the real-number SystemVerilog model with its testbench, runner, level sweep and plots, each corner's parameters from the model bench, and the ideal continuous-time loop with its recorded results |
 | `rtl/` | the sinc3 decimator, the trim search state machine, their reset synchronizer and `yermod_digital`, which holds them |
 | `flow/` | the OpenROAD flow settings and constraints of `yermod_digital` |
-| `signoff/` | the sign-off configurations (`yermod`, kind models, and `first_integrator`, kind analog), the locked limits (copies, never edited), the pending list, and in `crossings/` the corners used outside CI |
+| `signoff/` | the sign-off configurations (`yermod`, kind models, `first_integrator`, kind analog, and `trim_crossings`, kind models, the trim search at two crossings of slow passives with a hot die), the locked limits (copies, never edited), the pending list, and in `crossings/` the corners used outside CI |
 | `tests/` | pytest tests, and in `tests/faults/` the planted faults |
 | `doc/` | datasheet, design review, design notes and plots |
