@@ -824,6 +824,20 @@ Time points of the co-simulated search
    bench 0.0, and the tone 44.1, vg_swing 22.2, model 20.6, dc_transfer 14.7 and the detector
    14.7 as before within the machine's spread. Both budgets hold on this machine.
 
+Cost of the trim search's crossings
+   The fresh-clone run of ``.ci/run`` on 8dd2711 (empty HOME, ``CI=true``, 06:03 to 06:40 on 8
+   cores) took 36.4 minutes (2181 s), exit 0, with SIGNOFF PASS for ``yermod`` (spec check
+   2079 s, 51 rows, five faults), ``first_integrator`` and ``trim_crossings``. ``make cost``
+   listed 228.1 CPU-minutes in 439 runs. The new configuration's 60 runs took 8.6 CPU-minutes,
+   and the main trim search 12.8 against 9.4, with its record 150 clocks long instead of 140.
+   Run side by side at tt from worktrees of 8d0c446 and 8dd2711, three at once from each, the
+   trim search took 9.0, 9.6 and 9.6 CPU-seconds before and 9.4, 9.2 and 7.2 after, so the
+   longer check costs less than the spread. The rest of the rise came from the machine, not
+   from the change: the tone read 51.0 against 44.1 CPU-minutes, vg_swing 31.3 against 22.2 and
+   dc_transfer 20.5 against 14.7, none of them changed, and the supply deck at tt, three runs at
+   once, took 62.4, 64.5 and 65.8 s of analysis against 41.0, 44.2 and 43.1 s in the trim's
+   side-by-side runs. Both budgets still hold here.
+
 Model
 -----
 

@@ -116,9 +116,9 @@ devices are silent in transient.
 
 The first integrator is drawn with no DRC error in Magic's full rules and the kit's KLayout deck
 and an LVS match, in 90305 um2 with 4935 fF of extracted wiring capacitance. A fresh-clone run of
-`.ci/run` on commit 2366c44 took 31.4 minutes on 8 cores, and `make cost` listed 191.5
-CPU-minutes in 379 runs for its sign-off; the run of a9f2379 on a slower machine took 82.5 minutes
-and 497.3 CPU-minutes (design notes, section Simulation cost). The tone row is
+`.ci/run` on commit 8dd2711 took 36.4 minutes on 8 cores, and `make cost` listed 228.1
+CPU-minutes in 439 runs for its three sign-offs; the run of a9f2379 on a slower machine took 82.5
+minutes and 497.3 CPU-minutes (design notes, section Simulation cost). The tone row is
 judged on two 2048-clock records, so the specification's 72 dB is judged on the model, whose
 parameters come from block simulations at each corner (`model/params`, `make model-params`).
 SNDR against level is recorded in `model/sweep_result.md` (`make model-sweep`). What is not met
