@@ -10,9 +10,9 @@ module rc_search_tb;
     localparam int RESET_CLOCKS = 3;
     localparam int REPORTED = 20;          // mismatch lines printed before going quiet
     localparam real OFFSET = 0.8;          // codes, below the ready check's margin at code 0
-    // Codes of margin that the ready check's doubled charge adds at code 0: the replica there
-    // reaches the tap at twice the RC of a search step, about 22 codes of 0.05 at r c = 1.1,
-    // so fewer are taken here.
+    // Codes of margin that the ready check's doubled charge adds at code 0. An RC charge at
+    // r c = 1.1 then ends about 0.19 of the span above the tap, some ten codes of a search
+    // step's held voltage at 3.3 mV for each 1% of RC.
     localparam real CHECK_CODES = 10.0;
 
     logic clk = 1'b0;
