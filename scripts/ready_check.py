@@ -30,7 +30,7 @@ def charges(columns, supply):
     return found
 
 
-def record(folder, deck):
+def record(deck):
     """The charges and the end of one run, with a line for each charge on standard error."""
     text = (deck.parent / "ngspice.log").read_text()
     columns, levels, _ = trim_search.read_record(deck.parent, text, COLUMNS, DECK)
@@ -61,12 +61,12 @@ def run(folder):
     for deck in runs.values():
         trim_search.compile_rtl(deck.parent)
     decks.run_together(list(runs.values()))
-    result = record(folder, runs["ramp"])
+    result = record(runs["ramp"])
     corner = os.environ.get("SIGNOFF_CORNER", "")
     if result["done"] and corner in trim.CODES:
         result["code_error"] = result["code"] - trim.corner_code(corner)
     for name in HELD:
-        held = record(folder, runs[name])
+        held = record(runs[name])
         result[f"{name}_failed_checks"] = held["failed_checks"]
         result[f"{name}_done"] = held["done"]
     return result

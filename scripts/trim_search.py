@@ -248,8 +248,9 @@ def run(folder):
     # A search that has not ended has no code and no RC, so their rows fail on the missing figure.
     if logic_code is None:
         checks = [step for step in steps if step.trial == 0]
-        print(f"DONE still low at the end of the record, after {len(checks)} ready checks; "
-              f"r c at code 0 {rc(checks[0]):.4f}" if checks else "", file=sys.stderr)
+        if checks:
+            print(f"DONE still low at the end of the record, after {len(checks)} ready checks; "
+                  f"r c at code 0 {rc(checks[0]):.4f}", file=sys.stderr)
         return {"done": 0, "ready_checks": len(checks), **search_currents(printed)}
     is_nominal = nominal(Path(header).read_text(), os.environ.get("SIGNOFF_SEED", ""))
     result = figures(steps, logic_code, os.environ.get("SIGNOFF_CORNER", ""), is_nominal)
