@@ -854,12 +854,19 @@ CLK gated by the state machine's strobe.
    * - 133
      - DONE rises, FOUND holds the code, the tuner sleeps
 
-The modulator runs at the middle code 8 until DONE rises, and at FOUND after it. With settled
-references DONE rises 133 clocks (52.0 us) after the RSTN release; in the start-up bench, with
-RSTN released 1 us after the 10 us supply ramp, it rose at 62.70 us with the clock running through
-the ramp and at 62.93 us with the clock from its end, at every corner. MANUAL selects TRIM[3:0]
-instead of the search's code. The tuner draws about 1 uA from VREFP while it searches and its
-divider's 0.33 uA through the wait, and below 1 nA after DONE.
+The modulator runs at the middle code 8 until DONE rises, and at FOUND after it. The code is held
+until the next release of RSTN and does not follow temperature. A code found at 70 C and held at 0 C
+fails the specification's 72 dB at ss_cold in the model, so the search must be run again (RSTN low,
+then high) after the die temperature has moved. At ss, 1.62 V and 70 C with res and cap high the
+search finds code 0 in 23 of 30 mismatch samples (``trim_search`` in
+``signoff/trim_crossings.toml``), and the model on the ss_cold parameters
+(``model/params/ss_cold.txt``) at code 0 gives 71.94 dB at -6 dBFS, against 72.28 dB at code 1, each
+the mean of the model row's four records (``model.run.tone_set``, run outside CI). With settled
+references DONE rises 133 clocks (52.0 us) after the RSTN release; in the start-up bench, with RSTN
+released 1 us after the 10 us supply ramp, it rose at 62.70 us with the clock running through the
+ramp and at 62.93 us with the clock from its end, at every corner. MANUAL selects TRIM[3:0] instead
+of the search's code. The tuner draws about 1 uA from VREFP while it searches and its divider's
+0.33 uA through the wait, and below 1 nA after DONE.
 
 The ready check stops a search on absent references. Its fourteen clocks of charge reach the tap
 at twice the RC of a search step, so with settled references code 0 passes it at every RC that
@@ -944,9 +951,11 @@ Known limits
 - An overload shows in the bitstream only as full-scale codes, with no flag for a reset.
 - The model leaves out the second OTA's output current limit, so it recovers from overloads that
   would lock the transistor loop without the detector.
-- The model's SNDR at -6 dBFS clears 72 dB by 0.28 dB at ss_cold, with the trim. Neither the
-  opamps' gain (80 dB in both changes it by at most 0.3 dB) nor the trim code limits it, because
-  the loop alone tops out near 72.7 to 73.0 dB and the noise takes 0.4 to 0.55 dB.
+- The model's SNDR at -6 dBFS clears 72 dB by 0.28 dB at ss_cold, with the trim. The opamps' gain
+  does not limit it (80 dB in both changes it by at most 0.3 dB), because the loop alone tops out
+  near 72.7 to 73.0 dB and the noise takes 0.4 to 0.55 dB.
+- The trim code is found once after each RSTN release and does not follow temperature. A code
+  found at 70 C and held at 0 C fails 72 dB at ss_cold in the model.
 - The trim search can run on references that are still rising, when RSTN is released before
   they settle, and then ends at a wrong code (8 against 5 at tt and 12 against 1 at ss_cold,
   ``make ready-ramp``), and at ff_hot on references held 60 mV apart (code 15).

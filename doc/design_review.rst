@@ -389,3 +389,8 @@ the rows that cover it.
      - high
      - The check charges twice as long.
      - ``trim_done`` and ``trim_rc`` in ``signoff/trim_crossings.toml``.
+   * - 41
+     - A code found at 70 C and held at 0 C: code 0 fails 72 dB at ss_cold in the model.
+     - medium
+     - The documents say to search again after the temperature moves.
+     - The model at ss_cold, code 0 (``model.run.tone_set``).

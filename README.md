@@ -23,11 +23,12 @@ MIM units cut off from ZP when idle and Rg as switched segments at its v2 end. A
 `rc_tuner`, charges Rg's resistor units into C2's MIM units for seven clocks and compares the result
 with a tap of the references. After RSTN rises, a state machine (`rtl/rc_search.sv`) waits 64
 clocks, checks that code 0 passes a charge of twice the search's length, which absent references
-fail, and runs a four-step successive approximation on the replica's decisions; it finds code 5
-at tt, 1 at ss_cold and 11 at ff_hot, and code 0 with slow passives on a hot die. The modulator
-runs at the middle code 8 until the search ends, and a manual input selects the TRIM pins
-instead. The whole-modulator benches set the code on the TRIM pins, and the start-up bench runs
-the search.
+fail, and runs a four-step successive approximation on the replica's decisions; it finds code 5 at
+tt, 1 at ss_cold and 11 at ff_hot, and code 0 with slow passives on a hot die, and holds it until
+RSTN is released again, so the search must be repeated after the die temperature moves. The
+modulator runs at the middle code 8 until the search ends, and a manual input selects the TRIM pins
+instead. The whole-modulator benches set the code on the TRIM pins, and the start-up bench runs the
+search.
 
 ```
  VINP,VINN ─R1─┬─vg─┤ first opamp (Miller, CMFB) ├─v1─R2─┤ OTA2 (folded cascode) ├─v2─┤ StrongARM ├─SR─┤ DFF ├─┬─ DOUT
