@@ -113,6 +113,7 @@ def record(codes_and_passes, found, charge_clocks=7, check_clocks=14, swapped=Fa
     code 0, the ready check), and two strobes, with the replica's time constant at each code. A
     cut ends the record that many clocks into the last step's charge."""
     charges = [check_clocks if code == 0 else charge_clocks for code, _, _ in codes_and_passes]
+    # a step is its charge and five clocks: reset, the gap, two decisions and the last clock
     begins = np.concatenate(([2], 2 + np.cumsum([clocks + 5 for clocks in charges])))
     points = 400
     total = begins[-1] + 4 if not cut else begins[-2] + 2 + cut
@@ -122,8 +123,8 @@ def record(codes_and_passes, found, charge_clocks=7, check_clocks=14, swapped=Fa
     columns["time"] = time
     columns["xtuner.x"][:] = BOTTOM
     for index, (code, passed, rc) in enumerate(codes_and_passes):
-        step_clocks = charges[index] + 5
         begin = begins[index] * TPER
+        step_end = begins[index + 1] * TPER
         reset = (time >= begin) & (time < begin + TPER)
         charge_start = begin + 2 * TPER
         charge_end = charge_start + charges[index] * TPER
@@ -133,9 +134,9 @@ def record(codes_and_passes, found, charge_clocks=7, check_clocks=14, swapped=Fa
         columns["xtuner.chg_on"][charging] = SUPPLY
         for bit in range(4):
             if code >> bit & 1:
-                columns[f"t{bit}"][(time >= begin) & (time < begin + step_clocks * TPER)] = SUPPLY
+                columns[f"t{bit}"][(time >= begin) & (time < step_end)] = SUPPLY
         tau = rc * TAU
-        span = (time >= charge_start) & (time < begin + step_clocks * TPER)
+        span = (time >= charge_start) & (time < step_end)
         x = BOTTOM + (TOP - BOTTOM) * (1 - np.exp(-(np.minimum(time, charge_end) - charge_start) / tau))
         columns["xtuner.x"][span] = x[span]
         for strobe in (0, 1):
