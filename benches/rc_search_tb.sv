@@ -3,8 +3,9 @@ module rc_search_tb;
     localparam int BITS = 4;
     localparam int CHARGE_CLOCKS = 7;
     localparam int CHECK_CHARGE_CLOCKS = 14;
-    localparam int STEP_CLOCKS = CHARGE_CLOCKS + 5;
-    localparam int CHECK_CLOCKS = CHECK_CHARGE_CLOCKS + 5;
+    localparam int OUTSIDE_CHARGE = 5;     // step clocks besides the charge: reset, gap, two reads, last
+    localparam int STEP_CLOCKS = CHARGE_CLOCKS + OUTSIDE_CHARGE;
+    localparam int CHECK_CLOCKS = CHECK_CHARGE_CLOCKS + OUTSIDE_CHARGE;
     localparam int RETRY_CLOCKS = CHECK_CLOCKS + 64;
     localparam int FIRST_STEP = 66;        // edges from the rstn release, two of them in the synchronizer
     localparam int RESET_CLOCKS = 3;
@@ -174,10 +175,10 @@ module rc_search_tb;
             end
 
             if (phase >= 0 && phase < step_length) begin
-                if (controls !== pattern(phase, step_length - 5))
+                if (controls !== pattern(phase, step_length - OUTSIDE_CHARGE))
                     fail($sformatf("step %0d cycle %0d rst chg strobe swap %b, expected %b",
                                    seen_trials.size(), phase, controls,
-                                   pattern(phase, step_length - 5)));
+                                   pattern(phase, step_length - OUTSIDE_CHARGE)));
                 if (tuner_en !== 1'b1)
                     fail($sformatf("tuner_en %b in cycle %0d of a step", tuner_en, phase));
                 if (tuner_code !== 4'(seen_trials[$]))
@@ -197,7 +198,7 @@ module rc_search_tb;
             if (tuner_chg === 1'b1) begin
                 charge_run += 1;
             end else begin
-                if (charge_run != 0 && charge_run != step_length - 5)
+                if (charge_run != 0 && charge_run != step_length - OUTSIDE_CHARGE)
                     fail($sformatf("%0d clocks of charge", charge_run));
                 charge_run = 0;
             end
